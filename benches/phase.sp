@@ -1,0 +1,48 @@
+* phase generator gaps and delay
+.param tclk=62.5n tedge=100p
+
+VDD vdd 0 {vdd}
+
+* clock through a real source
+VCLK clks 0 pulse(0 {vdd} 10n {tedge} {tedge} {tclk/2-tedge} {tclk})
+RCLK clks clk 1k
+
+XPG vdd 0 clk ph1 ph2 phase_gen
+
+* loads as in use: the comparator latch on PH2, a sequencer clock input on PH1
+XSA vdd 0 inp inn outp outn ph2 strongarm
+VINP inps 0 {vcm+0.1}
+VINN inns 0 {vcm}
+RINP inps inp 1k
+RINN inns inn 1k
+CPH1 ph1 0 20f $ estimated sequencer clock input and wire
+CPH2 ph2 0 10f $ estimated wire to the comparator
+
+.control
+set num_threads=1
+save vdd clk ph1 ph2
+tran 10p 150n 0 50p
+let tclk_rise = -1
+let tph1_rise = -1
+let tph1_fall = -1
+let tph2_fall = -1
+let tph2_rise = -1
+meas tran vsupply find v(vdd) at=1n
+let half = vsupply/2
+meas tran tclk_rise when v(clk)=half rise=2
+meas tran tph1_rise when v(ph1)=half rise=2
+meas tran tph1_fall when v(ph1)=half fall=2
+meas tran tph2_fall when v(ph2)=half fall=2
+meas tran tph2_rise when v(ph2)=half rise=2
+if tph1_rise > tclk_rise and tph2_fall > tclk_rise and tph1_fall > tph1_rise and tph2_rise > tph1_fall
+  let gap_rise = (tph1_rise - tph2_fall)*1e9
+  let gap_fall = (tph2_rise - tph1_fall)*1e9
+  let ph1_delay = (tph1_rise - tclk_rise)*1e9
+  echo "gap_rise_ns = $&gap_rise"
+  echo "gap_fall_ns = $&gap_fall"
+  echo "ph1_delay_ns = $&ph1_delay"
+else
+  echo "phase: an edge was not found in the second cycle"
+end
+.endc
+.end

@@ -1,0 +1,45 @@
+* Non-overlapping two-phase clock generator
+.subckt phase_gen VDD VSS CLK PH1 PH2
+
+* clock input, true and inverted
+XMI1P CLKB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMI1N CLKB CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMI2P CLKD CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMI2N CLKD CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* PH1 gate, NOR(CLKB, PH2)
+XMA1P NA1 CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMA2P A1 PH2 NA1 VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMA1N A1 CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMA2N A1 PH2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* PH2 gate, NOR(CLKD, PH1)
+XMB1P NB1 CLKD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMB2P B1 PH1 NB1 VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMB1N B1 CLKD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMB2N B1 PH1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* PH1 delay, 2.2 um channels give a 2.5 ns gap at tt and little spread over corners
+XMA3P A2 A1 VDD VDD sg13_lv_pmos w=0.5u l=2.2u ng=1
+XMA3N A2 A1 VSS VSS sg13_lv_nmos w=0.3u l=2.2u ng=1
+XMA4P A3 A2 VDD VDD sg13_lv_pmos w=0.5u l=2.2u ng=1
+XMA4N A3 A2 VSS VSS sg13_lv_nmos w=0.3u l=2.2u ng=1
+
+* PH2 delay
+XMB3P B2 B1 VDD VDD sg13_lv_pmos w=0.5u l=2.2u ng=1
+XMB3N B2 B1 VSS VSS sg13_lv_nmos w=0.3u l=2.2u ng=1
+XMB4P B3 B2 VDD VDD sg13_lv_pmos w=0.5u l=2.2u ng=1
+XMB4N B3 B2 VSS VSS sg13_lv_nmos w=0.3u l=2.2u ng=1
+
+* PH1 buffer
+XMA5P A4 A3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMA5N A4 A3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMA6P PH1 A4 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XMA6N PH1 A4 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+
+* PH2 buffer
+XMB5P B4 B3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMB5N B4 B3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMB6P PH2 B4 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XMB6N PH2 B4 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+.ends phase_gen
