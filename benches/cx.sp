@@ -98,16 +98,18 @@ let cd_sat = (qp - qm)/2/0.2*1e15
 if failed = 0
   let cx_vcm = cx[0]
   let cx_sat = cx[1]
-  if abs(cx[2] - cx[0]) > abs(cx[1] - cx[0])
+  if abs(cx[2] - cx[0]) gt abs(cx[1] - cx[0])
     let cx_sat = cx[2]
   end
   let cx_change = 100*(cx_sat - cx_vcm)/cx_vcm
+  let cx_shift = cx_sat - cx_vcm
   let cx_sat_pos = cx[1]
   let cx_sat_neg = cx[2]
   let cd_change = 100*(cd_sat - cd_vcm)/cd_vcm
   echo "cx_vcm_ff = $&cx_vcm"
   echo "cx_sat_ff = $&cx_sat"
   echo "cx_change_pct = $&cx_change"
+  echo "cx_shift_ff = $&cx_shift"
   echo "cx_sat_pos_ff = $&cx_sat_pos"
   echo "cx_sat_neg_ff = $&cx_sat_neg"
   echo "cx_diff_vcm_ff = $&cd_vcm"

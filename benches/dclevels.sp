@@ -1,4 +1,5 @@
-* dclevels: eight DC levels at code centres, then one test-mode conversion, whole converter at 16 MHz
+* dclevels: eight DC levels at code centres, one test-mode conversion, then a reset in mid-conversion
+* and a test-mode conversion after it, whole converter at 16 MHz
 .include netlist/sar_adc.spice
 .include netlist/sar_logic_cosim.spice
 
@@ -16,9 +17,13 @@ Rrefn refn_src vrefn 5
 * clock, reset and test
 Vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 31.05n 62.5n)
 Rclk clk_src clk 50
-Vrst rst_src 0 pwl(0 0 40n 0 40.2n {vdd})
+* A second reset comes in cycle 7 of conversion 9 (9635 ns), while capacitors 2 to 4 still hold the
+* shares of a full-scale input, and ends before the edge at 9697.5 ns, which enters cycle 14.
+Vrst rst_src 0 pwl(0 0 40n 0 40.2n {vdd} 9640n {vdd} 9640.2n 0 9690n 0 9690.2n {vdd})
 Rrst rst_src rst_n 50
-Vtest test_src 0 pwl(0 0 7997.5n 0 7997.7n {vdd} 8697.5n {vdd} 8697.7n 0)
+* TEST is high for conversion 8 and again from the release of the second reset, so the conversion
+* after that reset (starting 9822.5 ns) should read mid-code with a zero input.
+Vtest test_src 0 pwl(0 0 7997.5n 0 7997.7n {vdd} 8697.5n {vdd} 8697.7n 0 9690n 0 9690.2n {vdd})
 Rtest test_src test 50
 
 * Each level is applied 400 ns before its conversion starts, while the previous one holds.
@@ -48,18 +53,23 @@ Ceoc eoc 0 10f
 
 .control
 save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(eoc) v(vdd) v(xdut.xp) v(xdut.xn) v(xdut.dec) v(clk)
-tran 0.2n 9.2u 0 2n uic
+tran 0.2n 10.8u 0 2n uic
 
 * Reset is released before the edge at 72.5 ns, which enters cycle 14, so conversion n starts at
 * 197.5 ns + n us and its code is valid during its cycle 14, read here 40 ns into that cycle.
+* Conversion 9 is cut by the reset; the one read tenth starts 9822.5 ns, 625 ns later than the
+* regular schedule, so its read time is shifted by that much.
 compose expect values 8 40 72 104 150 184 216 248
 meas tran vsupply find v(vdd) at=150n
 let vth = vsupply / 2
 let worst = 0
 let missing = 0
 let n = 0
-repeat 9
+repeat 10
   let tread = 197.5e-9 + n * 1e-6 + 915e-9
+  if n eq 9
+    let tread = 9822.5e-9 + 915e-9
+  end
   let code = 0
   let weight = 1
   foreach bit d0 d1 d2 d3 d4 d5 d6 d7
@@ -68,15 +78,25 @@ repeat 9
     let weight = 2 * weight
   end
   meas tran eocv find v(eoc) at=$&tread
-  let missing = missing + (eocv lt vth)
+  if n lt 9
+    let missing = missing + (eocv lt vth)
+  end
   if n lt 8
     let error = abs(code - expect[n])
     if error gt worst
       let worst = error
     end
     echo "code_$&n = $&code"
-  else
+  end
+  if n eq 8
     echo "testmode_code = $&code"
+  end
+  if n eq 9
+    * without EOC the code is stale, and -1 stands for it, outside every code row
+    if eocv lt vth
+      let code = -1
+    end
+    echo "reset_code = $&code"
   end
   let n = n + 1
 end

@@ -135,7 +135,7 @@ let make_clk_q = 0
 
 let edge = 1
 while edge le 33
-  let cycle = (edge + 12) % 16
+  let cycle = (edge + 13) % 16
   if edge ge 19
     let pattern = second_pattern
   else

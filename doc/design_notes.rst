@@ -24,3 +24,25 @@ and source stepping). With reset asserted every switch of the array is open, so 
 have no DC path at all. Adding ``rshunt`` did not help. The converter benches now start from zero
 with the supply ramped over 10 ns (``uic``), which is a power-up, and the reset cycles 14 and 15
 clear the array before the first conversion.
+
+Levels off by six codes in the first whole-converter run
+--------------------------------------------------------
+
+The first ``dclevels`` run at tt read 14, 43, 75, 104, 150, 181, 213 and 242 for levels at codes 8
+to 248, and 132 in test mode. The C_X trim (5 um square) and the gain-setting capacitor (10 um
+square) had been sized from the plate budget of the plan, but the drawn switches put 65 fF on each
+lower plate and 50 fF on each upper plate. With those plates, and the sampler's own 33 fF and
+23 fF, the charge model reproduced all nine codes of the run. The same model then put C_X near
+400 fF in all and the gain-setting capacitor near 370 fF, which is what the trim (13.8 um square)
+and the gain-setting capacitor (15.6 um square) now give. The plates are still far over budget,
+so the model keeps DNL near 1 LSB with missing codes next to the major transitions (see the
+design review, second reading).
+
+Comparator input capacitance drops with a steered preamp
+---------------------------------------------------------
+
+The ``cx`` bench shows the single-ended input capacitance of the comparator falling from 61 fF at
+VCM to 40 fF with 200 mV on one input at tt, and by 17 to 21 fF at the other corners. The pair
+loses its channel on the low side and its source follows the high side. Output clamps on the
+preamp keep the pair out of deep triode and neutralisation cancels the gate-drain overlap, but
+neither touches this part. The drop is a row of its own (``comparator_cx_shift``) and is not met.

@@ -82,3 +82,61 @@ Architecture findings
      - risk at fast_hot
      - Leakage budget per node, as differential droop of at most 0.1 LSB per conversion at 125 C.
      - Hold-leakage block bench and model input (pending, with the model).
+
+Second reading of the plan
+--------------------------
+
+A second reading worked four more cases through the plan by hand. Each was then tried with the
+shortest simulation that could show it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Switches wide enough for a 12 ns share at slow_cold put more junction on each plate than
+       the plate budget allows, and the stack balance then leaves DNL above 0.5 LSB. The drawn
+       switches confirm it: 65 fF on a lower plate (1.46 % of C) and 51 fF on an upper plate
+       (1.14 %) against 0.6 % and 0.2 %. With these plates the charge model keeps 1.0 LSB of DNL
+       and 12 missing codes at its best C_X.
+     - blocks dnl
+     - None yet. Gate boosting of the sharing and reset switches, or holding the lower plates
+       on VCM through the share, would let narrower switches meet the settling rows. Open.
+     - ``switch_res`` prints the plate loads at each corner; model DNL is pending with the model
+       bench.
+   * - 13
+     - The sequencer and the phase generator both start from the rising CLK edge, so a switch
+       control that changes late in its cycle can close before the control it replaces has
+       opened, for example a crossbar joining a lower plate that is still on VCM.
+     - blocks dc_levels at slow_cold
+     - Every switch control is the AND of two registers. The break register is clocked by CLK
+       and only clears controls, the make register is clocked by PH1, one gap later, and only
+       sets them. A control can therefore only rise after every control that falls in the same
+       cycle has fallen.
+     - ``seqcells`` runs the kit-cell sequencer with the transistor phase generator at every
+       corner and prints the least break-to-make time and the number of late makes; ``logic``
+       checks the switch conflicts in RTL.
+   * - 14
+     - A reset that lands in mid-conversion leaves shares on capacitors 2 to 4, and the first
+       conversion after it reads about 144 for a zero input, with EOC high.
+     - blocks testmode_code after a reset
+     - RST_N puts the sequencer in cycle 13, so cycles 14 and 15 clear every reference
+       capacitor before the first conversion, and the EOC of that first cycle 14 is suppressed.
+     - ``logic`` resets at every cycle position; ``dclevels`` resets in cycle 7 of a full-scale
+       conversion and checks the test-mode code that follows (``midconversion_reset``).
+   * - 15
+     - The comparator's input capacitance drops when the preamp is steered hard. At each
+       insertion the comparator node keeps the charge it held at that step's residue, up to
+       0.4 V after step 1, so a model with one C_X may get the widths of codes 127 and 128
+       wrong by about 0.3 LSB without any transistor row failing.
+     - weak check
+     - The ``cx`` bench now measures the drop: 17 to 21 fF out of 58 to 61 fF single-ended,
+       at each corner. The model input and the code-width bench on the whole converter are not
+       built yet.
+     - ``comparator_cx_shift`` (own row, pending); the code-width comparison comes with the
+       agreement bench (pending).

@@ -1,7 +1,7 @@
 * Series-capacitor DAC sampler with the comparator-node switch bank
 .subckt dac_sampler VDD VSS VIP VIN VCM XP XN SP SN UA1 UA2 UA3 UA4 UA5 UA6 UA7 UB1 UB2 UB3 UB4 UB5 UB6 UB7
 + TRK FLP TOP CE0 CS1 CS2 CS3 CS4 CS5 CS6 CS7 CX1 CX2 CX3 CX4 CX5 CX6 CX7
-.param cxtrim_w=13.8u
+.param cxtrim_w=16.7u
 
 * sampling capacitors, four unit cap_cmim each, top plate at the comparator side
 XCSP1 SP BP cap_cmim w=26u l=26u
@@ -22,9 +22,9 @@ Cp_SN SN VSS 2f
 Cp_BP BP VSS 19f
 Cp_BN BN VSS 19f
 
-* C_X trim, MIM so that C_X follows the array over cap corners. The charge model balances the
-* stack near C_X = 400 fF with the measured plates (lower 65 fF, upper 50 fF, capacitor 1 at
-* 78/48 fF). The bank gives about 58 fF and the preamp about 50 fF, so the trim is 290 fF.
+* C_X trim, MIM so that C_X follows the array over cap corners. 16.7 um (420 fF) balances the
+* stack in the charge model once its plate loads are fitted to the residues of a transistor
+* conversion, about 40 % above the switch_res figures (see the design notes).
 XCXP XP VSS cap_cmim w={cxtrim_w} l={cxtrim_w}
 XCXN XN VSS cap_cmim w={cxtrim_w} l={cxtrim_w}
 

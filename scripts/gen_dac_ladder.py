@@ -176,8 +176,8 @@ def build():
         "* Series-capacitor DAC reference ladder",
         f".subckt dac_ladder VDD VSS VCM VREFP VREFN SP SN {upper_ports}",
         f"+ {control_ports}",
-        "* 15.6 um (370 fF) from the charge model at the measured plate loads, for full scale",
-        ".param cg_w=15.6u",
+        "* 18.2 um (500 fF) for full scale, from the charge model with plate loads fitted to a transistor conversion",
+        ".param cg_w=18.2u",
         "",
     ]
     return head + net.lines + drivers + [".ends dac_ladder"]
