@@ -22,9 +22,9 @@ Cp_SN SN VSS 2f
 Cp_BP BP VSS 19f
 Cp_BN BN VSS 19f
 
-* C_X trim, MIM so that C_X follows the array over cap corners. 16.7 um (420 fF) balances the
-* stack in the charge model once its plate loads are fitted to the residues of a transistor
-* conversion, about 40 % above the switch_res figures (see the design notes).
+* C_X trim, MIM so that C_X follows the array over cap corners. 16.7 um (420 fF) from the charge
+* model with its plate loads fitted to the residues of a transistor conversion, then checked with
+* the gain-setting capacitor by whole-converter runs at tt (see the design notes)
 XCXP XP VSS cap_cmim w={cxtrim_w} l={cxtrim_w}
 XCXN XN VSS cap_cmim w={cxtrim_w} l={cxtrim_w}
 

@@ -1,4 +1,6 @@
-`timescale 1ns/1ps
+// A 10 ps step is ample for a 16 MHz sequencer. In co-simulation, ngspice can back up by about
+// 1 ps after a rejected step, and Icarus cannot follow it back by more than one time step.
+`timescale 1ns/10ps
 
 // Sequencer of the 8-bit series-capacitor SAR converter. A 4-bit counter steps through the 16 cycles
 // of a conversion, and the decisions d1..d8 are taken from DEC at the CLK edges that end cycles 6 to 13.

@@ -176,8 +176,8 @@ def build():
         "* Series-capacitor DAC reference ladder",
         f".subckt dac_ladder VDD VSS VCM VREFP VREFN SP SN {upper_ports}",
         f"+ {control_ports}",
-        "* 18.2 um (500 fF) for full scale, from the charge model with plate loads fitted to a transistor conversion",
-        ".param cg_w=18.2u",
+        "* 16.4 um (400 fF) for full scale, chosen with C_X by whole-converter runs at tt (see the design notes)",
+        ".param cg_w=16.4u",
         "",
     ]
     return head + net.lines + drivers + [".ends dac_ladder"]

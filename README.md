@@ -63,7 +63,40 @@ extracted layout, and the converter is not signed off.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one run of `signoff run signoff/adc.toml` on 2026-12-25 (the command
+that CI runs), on schematics with estimated plate and wire loads. None comes from the model or from
+an extracted layout yet. A row marked open is on the pending list.
+
+| Row | Limit | tt | slow_cold | fast_hot | State |
+|---|---|---|---|---|---|
+| `dc_levels_typical`: largest error of eight DC levels | 1 LSB | 1 | | | met |
+| `dc_levels` | 1 LSB | 1 | 2 | 2 | open |
+| `testmode_code` | 127 to 128 | 128 | 128 | 126 | open at fast_hot |
+| `offset_3sigma`: mean plus 3 sigma, 20 samples | 9.4 mV | 4.9 | 4.4 | 6.5 | met |
+| `supply_power` | 160 uW | 70.5 | | | met |
+| `logic_bench`: sequencer failures | 0 | 0 | | | met |
+| `logic_reset`: unknown outputs after reset | 0 | 0 | | | met |
+| `dnl`, `missing_codes`, `enob`, `model_agreement` | | | | | open, model bench not built |
+| `flow_routing`, `flow_setup_slack`, `flow_hold_slack` | | | | | open, flow not run |
+
+Rows of our own, kept from the design review:
+
+| Row | Limit | tt | slow_cold | fast_hot | State |
+|---|---|---|---|---|---|
+| `midconversion_reset`: test-mode code after a reset in cycle 7 | 127 to 128 | 127 | 128 | 126 | open at fast_hot |
+| `power_codes`: code error with the kit-cell sequencer | 1 LSB | 1 (101 for 100) | | | met |
+| `share_switch`, `reset_switch`: worst over 0.2 to 1.0 V | 3 kOhm | | 2.77, 2.77 | | met |
+| `share_settling`, `reset_settling` | 0.25 LSB | | 0.105, 0.159 | | met |
+| `preamp_gain` | at least 5 | 7.63 | 9.16 | 5.59 | met |
+| `comparator_cx_shift`: input capacitance, 200 mV against VCM | 6.4 fF | -20.6 | -21.4 | -16.8 | open |
+| `phase_gap`, `phase_gap_slow`: PH2 falling to PH1 rising | 0.4 ns, 1 ns at slow_cold | 2.45 | 2.72 | 2.75 | met |
+| `sequencer_break_make`: least break-to-make time, kit cells | 0.2 ns | 5.91 | 6.61 | 6.28 | met |
+| `sequencer_late_makes`, kit cells | 0 | 0 | 0 | 0 | met |
+
+The whole converter at tt reads the eight levels (codes 8, 40, 72, 104, 150, 184, 216 and 248) as
+8, 40, 73, 105, 149, 183, 216 and 249. The errors are not random. The mid-scale step is about
+2.4 LSB too large, so codes 127 and 128 are together about 4 LSB wide, and the plate loads are far
+over their budget (see `doc/design_notes.rst`). Both are open.
 
 ## Running it
 
@@ -81,7 +114,23 @@ bash .ci/run     # the tests: unit tests, signoff run on every configuration, an
 `.ci/run` installs what it uses and then runs `make test`. Open items are listed in
 `signoff/pending`, each with its reason, and CI prints that list at the end.
 
-CPU_TABLE
+## CPU time
+
+Wall time of each ngspice run (one thread each) in the full `signoff run` of 2026-12-25 on 8
+cores, against the CPU table of the architecture. The power bench is twice its budget because the
+synthesized sequencer has 293 kit cells (4574 transistors), more than the whole analog part.
+
+| Bench | Runs | Time per run | Architecture |
+|---|---|---|---|
+| dclevels | 3 | 21 min | 3 runs, 20 min |
+| offset | 60 | 49 s mean, 67 s worst | 60 runs, 60 s |
+| power | 1 | 45 min | 1 run, 25 min |
+| seqcells | 3 | 20 to 30 min | not planned |
+| logic | 1 | under 5 s | 1 run, 5 min |
+| switch_res, settle, cx, phase | 8 | 1 s to 67 s | not planned |
+| model, agree, flow | | not built | 30 x 60 s, 3 x 8 min, 5 min |
+
+A planted fault reruns its row, so CI runs `dclevels` once more at tt for the circuit fault.
 
 ## Documents
 
