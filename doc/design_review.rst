@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and arithmetic, against the
-specification. The first table holds the findings that changed the architecture, the second the
-cases of a second reading of the plan. Severity says which row a fault would have broken.
+Before any circuit was drawn, the plan was checked against the specification by working concrete
+cases through it and recomputing its budgets. The first table holds the findings that changed the
+architecture, the second the cases of a second reading of the plan. Severity says which row a
+fault would have broken.
 
 Architecture findings
 ---------------------
@@ -86,7 +87,7 @@ Architecture findings
 Second reading of the plan
 --------------------------
 
-A second reading worked four more cases through the plan by hand. Each was then tried with the
+A second reading of the plan found four more cases. Each was then tried with the
 shortest simulation that could show it, where the part exists.
 
 .. list-table::

@@ -63,8 +63,8 @@ extracted layout, and the converter is not signed off.
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/adc.toml` on 2026-12-25 (the command
-that CI runs), on schematics with estimated plate and wire loads. None comes from the model or from
+Every figure below is from the CI run of 2026-12-25 on a clean clone (`bash .ci/run`, which runs
+`signoff run signoff/adc.toml`), on schematics with estimated plate and wire loads. None comes from the model or from
 an extracted layout yet. A row marked open is on the pending list.
 
 | Row | Limit | tt | slow_cold | fast_hot | State |
@@ -116,21 +116,22 @@ bash .ci/run     # the tests: unit tests, signoff run on every configuration, an
 
 ## CPU time
 
-Wall time of each ngspice run (one thread each) in the full `signoff run` of 2026-12-25 on 8
-cores, against the CPU table of the architecture. The power bench is twice its budget because the
+Wall time of each ngspice run (one thread each, eight at a time on 8 cores) in the CI run of
+2026-12-25, against the CPU table of the architecture. The power bench is twice its budget because the
 synthesized sequencer has 293 kit cells (4574 transistors), more than the whole analog part.
 
 | Bench | Runs | Time per run | Architecture |
 |---|---|---|---|
-| dclevels | 3 | 21 min | 3 runs, 20 min |
-| offset | 60 | 49 s mean, 67 s worst | 60 runs, 60 s |
-| power | 1 | 45 min | 1 run, 25 min |
-| seqcells | 3 | 20 to 30 min | not planned |
+| dclevels | 3 | 20 min | 3 runs, 20 min |
+| offset | 60 | 46 s mean, 59 s worst | 60 runs, 60 s |
+| power | 1 | 43 min | 1 run, 25 min |
+| seqcells | 3 | 29 to 30 min | not planned |
 | logic | 1 | under 5 s | 1 run, 5 min |
-| switch_res, settle, cx, phase | 8 | 1 s to 67 s | not planned |
+| switch_res, settle, cx, phase | 8 | 1 s to 56 s | not planned |
 | model, agree, flow | | not built | 30 x 60 s, 3 x 8 min, 5 min |
 
-A planted fault reruns its row, so CI runs `dclevels` once more at tt for the circuit fault.
+A planted fault reruns its row, so CI runs `dclevels` once more at tt for the circuit fault. The
+whole CI run took 72 minutes, against an aim of 30.
 
 ## Documents
 
