@@ -78,3 +78,20 @@ The ``seqcells`` bench stopped 4.6 ns into the supply ramp at slow_cold with "ti
 on CLK, while tt and fast_hot ran. CLK reached the phase generator and the clock pins of the kit
 cells with no capacitance of its own. An estimated 5 fF of clock wire on CLK lets the ramp
 through, and it belongs there anyway.
+
+Sequencer timing bench counted cycles one off
+---------------------------------------------
+
+The first ``seqcells`` run at tt reported 67 late makes and 126 state errors, yet both codes were
+right. The bench took the first clock edge after reset as entering cycle 13, but the sequencer
+leaves reset in cycle 13 and that edge enters cycle 14. With the count corrected the same run has
+no late make and no state error.
+
+Co-simulation time reversal at slow_cold
+----------------------------------------
+
+The ``dclevels`` run at slow_cold printed "time reversal in Icarus Shim VPI" twice, both just after
+a CLK edge, and sign-off voided the run. ngspice had rejected a step and backed up about 1 ps after
+Icarus had already moved to the edge, and with a 1 ps Verilog time step the shim counts that as a
+reversal. The sequencer now uses a 10 ps time step, which is ample at 16 MHz. The runs at tt and
+slow_cold with it print no reversal, and the tt codes are unchanged.

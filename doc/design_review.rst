@@ -103,8 +103,8 @@ shortest simulation that could show it, where the part exists.
      - Switches wide enough for a 12 ns share at slow_cold put more junction on each plate than
        the plate budget allows, and the stack balance then leaves DNL above 0.5 LSB. The drawn
        switches confirm it: 65 fF on a lower plate (1.46 % of C) and 51 fF on an upper plate
-       (1.14 %) against 0.6 % and 0.2 %. With these plates the charge model keeps 1.0 LSB of DNL
-       and 12 missing codes at its best C_X.
+       (1.14 %) against 0.6 % and 0.2 %. With these plates a sweep of C_X in the charge model
+       (``model/chain.py``, model) keeps 1.0 LSB of DNL and 12 missing codes at its best.
      - blocks dnl
      - None yet. Gate boosting of the sharing and reset switches, or holding the lower plates
        on VCM through the share, would let narrower switches meet the settling rows. Open.

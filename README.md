@@ -94,9 +94,10 @@ Rows of our own, kept from the design review:
 | `sequencer_late_makes`, kit cells | 0 | 0 | 0 | 0 | met |
 
 The whole converter at tt reads the eight levels (codes 8, 40, 72, 104, 150, 184, 216 and 248) as
-8, 40, 73, 105, 149, 183, 216 and 249. The errors are not random. The mid-scale step is about
-2.4 LSB too large, so codes 127 and 128 are together about 4 LSB wide, and the plate loads are far
-over their budget (see `doc/design_notes.rst`). Both are open.
+8, 40, 73, 105, 149, 183, 216 and 249. The errors are not random. Runs of the same deck at tt
+with the comparator nodes saved (schematic, 2026-12-25, outside CI, see `doc/design_notes.rst`)
+put the mid-scale step about 2.4 LSB too large, so codes 127 and 128 are together about 4 LSB wide.
+The plate loads are also far over their budget. Both are open.
 
 ## Running it
 
