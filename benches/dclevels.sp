@@ -5,7 +5,9 @@
 
 * supplies and bench references
 * Reset leaves every DAC plate floating, where no operating point exists, so the run starts from
-* zero with the supply ramping up (power-up), and the reset cycles clear the array.
+* zero with the supply ramping up (power-up), and the reset cycles clear the array. The boost rail
+* and every bootstrap capacitor start discharged, so conversion 0 is the first conversion after
+* power-up. The reset in conversion 9 comes with the rail already charged.
 Vdd vdd 0 pwl(0 0 10n {vdd})
 Vvcm vcm_src 0 {vcm}
 Rvcm vcm_src vcm 5
@@ -78,6 +80,18 @@ repeat 10
     let weight = 2 * weight
   end
   meas tran eocv find v(eoc) at=$&tread
+
+  * comparator input just before each strobe of cycles 6 to 13, for the mid-scale step
+  let tstart = tread - 915e-9
+  let cycle = 6
+  while cycle le 13
+    let tstrobe = tstart + cycle * 62.5e-9 + 31e-9
+    meas tran xp_level find v(xdut.xp) at=$&tstrobe
+    meas tran xn_level find v(xdut.xn) at=$&tstrobe
+    let x_input = xn_level - xp_level
+    echo "strobe_{$&n}_{$&cycle} = $&x_input"
+    let cycle = cycle + 1
+  end
   if n lt 9
     let missing = missing + (eocv lt vth)
   end
@@ -90,6 +104,7 @@ repeat 10
   end
   if n eq 8
     echo "testmode_code = $&code"
+    let testmode_code = code
   end
   if n eq 9
     * without EOC the code is stale, and -1 stands for it, outside every code row
@@ -97,6 +112,12 @@ repeat 10
       let code = -1
     end
     echo "reset_code = $&code"
+    * The same offset reads in both test-mode conversions, so a shift is the reset's own fault.
+    let reset_shift = code - testmode_code
+    if code lt 0
+      let reset_shift = 255
+    end
+    echo "reset_shift = $&reset_shift"
   end
   let n = n + 1
 end

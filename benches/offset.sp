@@ -5,6 +5,8 @@
 Vdd vdd 0 {vdd}
 Vvcm vcm_src 0 {vcm}
 Rvcm vcm_src vcm 5
+Vrefn refn_src 0 {vrefn}
+Rrefn refn_src vrefn 5
 
 * clock rises at 5 ns and 67.5 ns; the second cycle is the decision cycle
 Vclk clk_src 0 pulse(0 {vdd} 5n 0.2n 0.2n 31.05n 62.5n)
@@ -33,8 +35,11 @@ Rub ub vcm 1k
 Cua ua 0 100f
 Cub ub 0 100f
 
-Xsampler vdd 0 vip vin vcm xp xn sp sn ua ua ua ua ua ua ua ub ub ub ub ub ub ub
+Xsampler vdd 0 vb vrefn vip vin vcm xp xn sp sn ua ua ua ua ua ua ua ub ub ub ub ub ub ub
 + trk flp top ce0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dac_sampler
+Xpump vdd 0 vrefn ph1 ph2 vb boost_pump
+* The rail starts at its pumped level, as it stands after the conversions before this one.
+.ic v(vb)={vdd+vrefn}
 Xpreamp vdd 0 xn xp prep pren vdd preamp
 Xlatch vdd 0 prep pren latp latn ph2 strongarm
 Xsr vdd 0 latn latp dec decb sr_latch

@@ -25,59 +25,15 @@ Rdec dec_src dec 1k
 
 Xphase vdd 0 clk ph1 ph2 phase_gen
 Xseq vdd 0 clk ph1 rst_n test dec trk flp top ce0 cs1 cs2 cs3 cs4 cs5 cs6 cs7
-+ cx1 cx2 cx3 cx4 cx5 cx6 cx7 rst chg gpar sh1 sh2 sh3 sh4 sh5 sh6 sh7 xs1 xs2 xs3 xs4 xs5 xs6 xs7
++ cx1 cx2 cx3 cx4 cx5 cx6 cx7 rst hl1 hl2 hl3 hl4 hl5 hl6 hl7 hl8 chg gpar sh1 sh2 sh3 sh4 sh5 sh6 sh7 xs1 xs2 xs3 xs4 xs5 xs6 xs7
 + xx1 xx2 xx3 xx4 xx5 xx6 xx7 pen d0 d1 d2 d3 d4 d5 d6 d7 eoc sar_logic
 
 * clock loads
 Cph1 ph1 0 15f $ estimated wire, as in sar_adc
 Cph2 ph2 0 18f $ estimated latch clock gates (4 um) and wire
 
-* switch control loads
-* Each control sees the first inverter of its driver in the block (about 2 fF per um of gate width)
-* and 10 fF of wire. The reset driver input is 39 um wide, so RST carries far more than the others.
-Ctrk trk 0 15f $ estimated, 1.5 um driver input and wire
-Cflp flp 0 15f $ estimated
-Ctop top 0 16f $ estimated, 3 um driver input and wire
-Cce0 ce0 0 15f $ estimated
-Ccs1 cs1 0 15f $ estimated
-Ccs2 cs2 0 15f $ estimated
-Ccs3 cs3 0 15f $ estimated
-Ccs4 cs4 0 15f $ estimated
-Ccs5 cs5 0 15f $ estimated
-Ccs6 cs6 0 15f $ estimated
-Ccs7 cs7 0 15f $ estimated
-Ccx1 cx1 0 15f $ estimated
-Ccx2 cx2 0 15f $ estimated
-Ccx3 cx3 0 15f $ estimated
-Ccx4 cx4 0 15f $ estimated
-Ccx5 cx5 0 15f $ estimated
-Ccx6 cx6 0 15f $ estimated
-Ccx7 cx7 0 15f $ estimated
-Crst rst 0 88f $ estimated, 39 um driver input and wire
-Cchg chg 0 19f $ estimated, 4.5 um driver input and wire
-Cgpar gpar 0 15f $ estimated
-Csh1 sh1 0 19f $ estimated, 4.5 um driver input and wire
-Csh2 sh2 0 19f $ estimated
-Csh3 sh3 0 19f $ estimated
-Csh4 sh4 0 19f $ estimated
-Csh5 sh5 0 19f $ estimated
-Csh6 sh6 0 19f $ estimated
-Csh7 sh7 0 19f $ estimated
-Cxs1 xs1 0 15f $ estimated
-Cxs2 xs2 0 15f $ estimated
-Cxs3 xs3 0 15f $ estimated
-Cxs4 xs4 0 15f $ estimated
-Cxs5 xs5 0 15f $ estimated
-Cxs6 xs6 0 15f $ estimated
-Cxs7 xs7 0 15f $ estimated
-Cxx1 xx1 0 15f $ estimated
-Cxx2 xx2 0 15f $ estimated
-Cxx3 xx3 0 15f $ estimated
-Cxx4 xx4 0 15f $ estimated
-Cxx5 xx5 0 15f $ estimated
-Cxx6 xx6 0 15f $ estimated
-Cxx7 xx7 0 15f $ estimated
-Cpen pen 0 15f $ estimated, preamp enable inverter and wire
+* switch control loads: the first inverter of each driver in the blocks and its wire
+.include benches/control_loads.sp
 
 * code outputs
 Cd0 d0 0 10f $ estimated wire
@@ -91,14 +47,14 @@ Cd7 d7 0 10f $ estimated wire
 Ceoc eoc 0 10f $ estimated wire
 
 .control
-set controls = ( trk flp top ce0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cx1 cx2 cx3 cx4 cx5 cx6 cx7 rst chg gpar sh1 sh2 sh3 sh4 sh5 sh6 sh7 xs1 xs2 xs3 xs4 xs5 xs6 xs7 xx1 xx2 xx3 xx4 xx5 xx6 xx7 pen )
+set controls = ( trk flp top ce0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cx1 cx2 cx3 cx4 cx5 cx6 cx7 rst hl1 hl2 hl3 hl4 hl5 hl6 hl7 hl8 chg gpar sh1 sh2 sh3 sh4 sh5 sh6 sh7 xs1 xs2 xs3 xs4 xs5 xs6 xs7 xx1 xx2 xx3 xx4 xx5 xx6 xx7 pen )
 
 save v(vdd) v(clk) v(ph1) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(eoc)
 foreach name $controls
   save v($name)
 end
 let flop = 0
-while flop lt 43
+while flop lt 50
   save v(xseq.break_q_$&flop) v(xseq.make_q_$&flop)
   let flop = flop + 1
 end
@@ -120,8 +76,9 @@ compose first_pattern values 1 1 0 1 1 0 0 1 0
 compose second_pattern values 1 0 1 0 0 1 1 0 1
 compose share_first values 1 3 5 7 9 11 12
 compose share_last values 2 4 6 8 10 11 12
+compose hold_last values 2 4 6 8 10 11 12 12
 
-let expect = vector(43) * 0
+let expect = vector(51) * 0
 let expect_before = expect
 let min_gap = 1
 let gap_count = 0
@@ -150,17 +107,22 @@ while edge le 33
   let expect[2] = cycle le 5
   let expect[3] = cycle eq 6
   let expect[18] = cycle ge 14
-  let expect[19] = cycle eq 0
-  let expect[20] = cycle le 2
-  let expect[42] = (cycle ge 4) & (cycle le 13)
+  let expect[27] = cycle eq 0
+  let expect[28] = cycle le 2
+  let expect[50] = (cycle ge 4) & (cycle le 13)
+  let k = 1
+  while k le 8
+    let expect[18 + k] = (cycle ge 14) | (cycle le hold_last[k - 1])
+    let k = k + 1
+  end
   let k = 1
   while k le 7
     let expect[3 + k] = (cycle eq 6 + k) & (pattern[k] eq 1)
     let expect[10 + k] = (cycle eq 6 + k) & (pattern[k] eq 0)
-    let expect[20 + k] = (cycle ge share_first[k - 1]) & (cycle le share_last[k - 1])
+    let expect[28 + k] = (cycle ge share_first[k - 1]) & (cycle le share_last[k - 1])
     let held = (cycle ge 6 + k) & (cycle le 13)
-    let expect[27 + k] = held & (pattern[k - 1] eq pattern[k])
-    let expect[34 + k] = held & (pattern[k - 1] ne pattern[k])
+    let expect[35 + k] = held & (pattern[k - 1] eq pattern[k])
+    let expect[42 + k] = held & (pattern[k - 1] ne pattern[k])
     let k = k + 1
   end
 
@@ -230,7 +192,7 @@ while edge le 33
 
   * Break flops settle after CLK and must meet setup at PH1, make flops switch after PH1.
   let flop = 0
-  while flop lt 43
+  while flop lt 50
     let level_before = {$grid}.v(xseq.break_q_$&flop)[index_before] gt half
     let level_mid = {$grid}.v(xseq.break_q_$&flop)[index_mid] gt half
     let change = level_before ne level_mid

@@ -1,61 +1,90 @@
 DAC ladder reset, reference charge and sharing at the cycle timing
 
-* The run starts at cycle 14 of a finished conversion and ends after cycle 12 of the next one.
-* Every control falls on a clock edge and rises 2 ns after one, so each change is break-before-make.
-.param period=62.5n gap=2n edge=100p
-.param t0={2*period}
+* The run starts two cycles before cycle 14 of a finished conversion, so that the boost pump has
+* run for two cycles, and ends after cycle 12 of the next conversion. Every control falls on a
+* clock edge and rises 2.5 ns after one, the PH1 delay, so each change is break-before-make.
+.param period=62.5n gap=2.5n edge=100p
+
+* The floating plates and the level-shifter latches leave the operating point without a solution
+* otherwise. 10 GOhm moves an 8 pF plate by under 0.1 mV in a microsecond.
+.option rshunt=1e10
+.param t14={2*period}
+.param t0={4*period}
 
 Vsupply VDD 0 {vdd}
 Vcm VCM 0 {vcm}
 Vrefp VREFP 0 {vrefp}
 Vrefn VREFN 0 {vrefn}
 
+* clock and phases for the boost pump
+Vclk clk_s 0 PULSE(0 {vdd} 0 {edge} {edge} {period/2 - edge} {period})
+Rclk clk_s CLK 1k
+Cclk CLK 0 5f $ estimated clock wire
+Xphase VDD 0 CLK PH1 PH2 phase_gen
+Xpump VDD 0 VREFN PH1 PH2 VB boost_pump
+
 * the sampling capacitors' top plates sit at VCM until cycle 6
 Rsp SP VCM 1k
 Rsn SN VCM 1k
 
-* comparator-node bank of the sampler on each upper plate, two 1.5/3 um switches (estimated)
-Cl_ua1 UA1 0 5f
-Cl_ua2 UA2 0 5f
-Cl_ua3 UA3 0 5f
-Cl_ua4 UA4 0 5f
-Cl_ua5 UA5 0 5f
-Cl_ua6 UA6 0 5f
-Cl_ua7 UA7 0 5f
-Cl_ub1 UB1 0 5f
-Cl_ub2 UB2 0 5f
-Cl_ub3 UB3 0 5f
-Cl_ub4 UB4 0 5f
-Cl_ub5 UB5 0 5f
-Cl_ub6 UB6 0 5f
-Cl_ub7 UB7 0 5f
+* comparator-node bank of the sampler on each upper plate, two 1/2 um switches (estimated)
+Cl_ua1 UA1 0 4f
+Cl_ua2 UA2 0 4f
+Cl_ua3 UA3 0 4f
+Cl_ua4 UA4 0 4f
+Cl_ua5 UA5 0 4f
+Cl_ua6 UA6 0 4f
+Cl_ua7 UA7 0 4f
+Cl_ub1 UB1 0 4f
+Cl_ub2 UB2 0 4f
+Cl_ub3 UB3 0 4f
+Cl_ub4 UB4 0 4f
+Cl_ub5 UB5 0 4f
+Cl_ub6 UB6 0 4f
+Cl_ub7 UB7 0 4f
 
 * controls through 1 kOhm, on from a gap after the start of the first cycle to the end of the last
-Vrst rst_s 0 PWL(0 0 {gap} 0 {gap+edge} {vdd} {2*period} {vdd} {2*period+edge} 0)
-Vchg chg_s 0 PWL(0 0 {t0+gap} 0 {t0+gap+edge} {vdd} {t0+period} {vdd} {t0+period+edge} 0)
-Vgpar gpar_s 0 PWL(0 0 {t0+gap} 0 {t0+gap+edge} {vdd} {t0+3*period} {vdd} {t0+3*period+edge} 0)
-Vsh1 sh1_s 0 PWL(0 0 {t0+period+gap} 0 {t0+period+gap+edge} {vdd} {t0+3*period} {vdd} {t0+3*period+edge} 0)
-Vsh2 sh2_s 0 PWL(0 0 {t0+3*period+gap} 0 {t0+3*period+gap+edge} {vdd} {t0+5*period} {vdd} {t0+5*period+edge} 0)
-Vsh3 sh3_s 0 PWL(0 0 {t0+5*period+gap} 0 {t0+5*period+gap+edge} {vdd} {t0+7*period} {vdd} {t0+7*period+edge} 0)
-Vsh4 sh4_s 0 PWL(0 0 {t0+7*period+gap} 0 {t0+7*period+gap+edge} {vdd} {t0+9*period} {vdd} {t0+9*period+edge} 0)
-Vsh5 sh5_s 0 PWL(0 0 {t0+9*period+gap} 0 {t0+9*period+gap+edge} {vdd} {t0+11*period} {vdd} {t0+11*period+edge} 0)
-Vsh6 sh6_s 0 PWL(0 0 {t0+11*period+gap} 0 {t0+11*period+gap+edge} {vdd} {t0+12*period} {vdd} {t0+12*period+edge} 0)
-Vsh7 sh7_s 0 PWL(0 0 {t0+12*period+gap} 0 {t0+12*period+gap+edge} {vdd} {t0+13*period} {vdd} {t0+13*period+edge} 0)
-Rrst rst_s RST 1k
-Rchg chg_s CHG 1k
-Rgpar gpar_s GPAR 1k
-Rsh1 sh1_s SH1 1k
-Rsh2 sh2_s SH2 1k
-Rsh3 sh3_s SH3 1k
-Rsh4 sh4_s SH4 1k
-Rsh5 sh5_s SH5 1k
-Rsh6 sh6_s SH6 1k
-Rsh7 sh7_s SH7 1k
+VRST rst_s 0 PWL(0 0 {t14+gap} 0 {t14+gap+edge} {vdd} {t14+2*period} {vdd} {t14+2*period+edge} 0)
+VCHG chg_s 0 PWL(0 0 {t14+2*period+gap} 0 {t14+2*period+gap+edge} {vdd} {t14+3*period} {vdd} {t14+3*period+edge} 0)
+VGPAR gpar_s 0 PWL(0 0 {t14+2*period+gap} 0 {t14+2*period+gap+edge} {vdd} {t14+5*period} {vdd} {t14+5*period+edge} 0)
+VSH1 sh1_s 0 PWL(0 0 {t14+3*period+gap} 0 {t14+3*period+gap+edge} {vdd} {t14+5*period} {vdd} {t14+5*period+edge} 0)
+VSH2 sh2_s 0 PWL(0 0 {t14+5*period+gap} 0 {t14+5*period+gap+edge} {vdd} {t14+7*period} {vdd} {t14+7*period+edge} 0)
+VSH3 sh3_s 0 PWL(0 0 {t14+7*period+gap} 0 {t14+7*period+gap+edge} {vdd} {t14+9*period} {vdd} {t14+9*period+edge} 0)
+VSH4 sh4_s 0 PWL(0 0 {t14+9*period+gap} 0 {t14+9*period+gap+edge} {vdd} {t14+11*period} {vdd} {t14+11*period+edge} 0)
+VSH5 sh5_s 0 PWL(0 0 {t14+11*period+gap} 0 {t14+11*period+gap+edge} {vdd} {t14+13*period} {vdd} {t14+13*period+edge} 0)
+VSH6 sh6_s 0 PWL(0 0 {t14+13*period+gap} 0 {t14+13*period+gap+edge} {vdd} {t14+14*period} {vdd} {t14+14*period+edge} 0)
+VSH7 sh7_s 0 PWL(0 0 {t14+14*period+gap} 0 {t14+14*period+gap+edge} {vdd} {t14+15*period} {vdd} {t14+15*period+edge} 0)
+VHL1 hl1_s 0 PWL(0 0 {t14+gap} 0 {t14+gap+edge} {vdd} {t14+5*period} {vdd} {t14+5*period+edge} 0)
+VHL2 hl2_s 0 PWL(0 0 {t14+gap} 0 {t14+gap+edge} {vdd} {t14+7*period} {vdd} {t14+7*period+edge} 0)
+VHL3 hl3_s 0 PWL(0 0 {t14+gap} 0 {t14+gap+edge} {vdd} {t14+9*period} {vdd} {t14+9*period+edge} 0)
+VHL4 hl4_s 0 PWL(0 0 {t14+gap} 0 {t14+gap+edge} {vdd} {t14+11*period} {vdd} {t14+11*period+edge} 0)
+VHL5 hl5_s 0 PWL(0 0 {t14+gap} 0 {t14+gap+edge} {vdd} {t14+13*period} {vdd} {t14+13*period+edge} 0)
+VHL6 hl6_s 0 PWL(0 0 {t14+gap} 0 {t14+gap+edge} {vdd} {t14+14*period} {vdd} {t14+14*period+edge} 0)
+VHL7 hl7_s 0 PWL(0 0 {t14+gap} 0 {t14+gap+edge} {vdd} {t14+15*period} {vdd} {t14+15*period+edge} 0)
+VHL8 hl8_s 0 PWL(0 0 {t14+gap} 0 {t14+gap+edge} {vdd} {t14+15*period} {vdd} {t14+15*period+edge} 0)
+RRST rst_s RST 1k
+RCHG chg_s CHG 1k
+RGPAR gpar_s GPAR 1k
+RSH1 sh1_s SH1 1k
+RSH2 sh2_s SH2 1k
+RSH3 sh3_s SH3 1k
+RSH4 sh4_s SH4 1k
+RSH5 sh5_s SH5 1k
+RSH6 sh6_s SH6 1k
+RSH7 sh7_s SH7 1k
+RHL1 hl1_s HL1 1k
+RHL2 hl2_s HL2 1k
+RHL3 hl3_s HL3 1k
+RHL4 hl4_s HL4 1k
+RHL5 hl5_s HL5 1k
+RHL6 hl6_s HL6 1k
+RHL7 hl7_s HL7 1k
+RHL8 hl8_s HL8 1k
 Vidle IDLE 0 0
 
-Xladder VDD 0 VCM VREFP VREFN SP SN UA1 UA2 UA3 UA4 UA5 UA6 UA7 UB1 UB2 UB3 UB4 UB5 UB6 UB7
-+ RST CHG GPAR SH1 SH2 SH3 SH4 SH5 SH6 SH7 IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE
-+ dac_ladder
+Xladder VDD 0 VB VCM VREFP VREFN SP SN UA1 UA2 UA3 UA4 UA5 UA6 UA7 UB1 UB2 UB3 UB4 UB5 UB6 UB7
++ RST HL1 HL2 HL3 HL4 HL5 HL6 HL7 HL8 CHG GPAR SH1 SH2 SH3 SH4 SH5 SH6 SH7
++ IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE dac_ladder
 
 * end of a conversion: capacitor k holds its step, 0.2 V over 2^(k-1), and the eighth the same as the
 * seventh, with the plates pushed to the edge of the node range
@@ -67,15 +96,16 @@ Xladder VDD 0 VCM VREFP VREFN SP SN UA1 UA2 UA3 UA4 UA5 UA6 UA7 UB1 UB2 UB3 UB4 
 .ic v(UA6)=1.0 v(xladder.LA6)=0.99375 v(UB6)=0.2 v(xladder.LB6)=0.20625
 .ic v(UA7)=1.0 v(xladder.LA7)=0.996875 v(UB7)=0.2 v(xladder.LB7)=0.203125
 .ic v(xladder.UA8)=1.0 v(xladder.LA8)=0.996875 v(xladder.UB8)=0.2 v(xladder.LB8)=0.203125
-.ic v(xladder.UGA)=0.8 v(xladder.LGA)=0.6 v(xladder.UGB)=0.4 v(xladder.LGB)=0.6
+.ic v(xladder.UGA)=0.8 v(xladder.UGB)=0.4
 
 .control
 set num_threads=1
 save v(UA1) v(UA2) v(UA3) v(UA4) v(UA5) v(UA6) v(UA7) v(UB1) v(UB2) v(UB3) v(UB4) v(UB5) v(UB6) v(UB7)
 save v(xladder.UA8) v(xladder.UB8)
 save v(xladder.LA1) v(xladder.LA2) v(xladder.LA3) v(xladder.LA4) v(xladder.LA5) v(xladder.LA6) v(xladder.LA7) v(xladder.LA8)
+save v(vb)
 save v(xladder.LB1) v(xladder.LB2) v(xladder.LB3) v(xladder.LB4) v(xladder.LB5) v(xladder.LB6) v(xladder.LB7) v(xladder.LB8)
-tran 50p 945n 0 0.5n
+tran 50p 1070n 0 0.5n
 
 * capacitor voltages, A from VREFP and B from VREFN (B negative)
 let a1 = v(UA1) - v(xladder.LA1)
@@ -95,22 +125,44 @@ let b6 = v(UB6) - v(xladder.LB6)
 let b7 = v(UB7) - v(xladder.LB7)
 let b8 = v(xladder.UB8) - v(xladder.LB8)
 
+* plates against VCM
+let pa2 = v(UA2) - @vcm[dc]
+let pa3 = v(UA3) - @vcm[dc]
+let pa4 = v(UA4) - @vcm[dc]
+let pa5 = v(UA5) - @vcm[dc]
+let pa6 = v(UA6) - @vcm[dc]
+let pa7 = v(UA7) - @vcm[dc]
+let pa8 = v(xladder.UA8) - @vcm[dc]
+let pb2 = v(UB2) - @vcm[dc]
+let pb3 = v(UB3) - @vcm[dc]
+let pb4 = v(UB4) - @vcm[dc]
+let pb5 = v(UB5) - @vcm[dc]
+let pb6 = v(UB6) - @vcm[dc]
+let pb7 = v(UB7) - @vcm[dc]
+let pb8 = v(xladder.UB8) - @vcm[dc]
+let qa1 = v(xladder.LA1) - @vcm[dc]
+let qa8 = v(xladder.LA8) - @vcm[dc]
+let qb1 = v(xladder.LB1) - @vcm[dc]
+let qb8 = v(xladder.LB8) - @vcm[dc]
+let vbrail = v(vb)
+
 * resample on a 50 ps grid so that a time is an index
-linearize a1 a2 a3 a4 a5 a6 a7 a8 b1 b2 b3 b4 b5 b6 b7 b8
+linearize a1 a2 a3 a4 a5 a6 a7 a8 b1 b2 b3 b4 b5 b6 b7 b8 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pb2 pb3 pb4 pb5 pb6 pb7 pb8 qa1 qa8 qb1 qb8 vbrail
 let grid = 50p
 let vref_a = @vrefp[dc] - @vcm[dc]
 let vref_b = @vrefn[dc] - @vcm[dc]
 let period = 62.5n
+let t14 = 2*period
 let lsb = 3.125m
 * read 1.5 ns after a switch opens, when it is off and the next one is not yet on
 let settle = 1.5n
-if length(a1) < 945n/grid
+if length(a1) < 1070n/grid
   echo "settle: the transient stopped early"
   quit 1
 end
 
 * reset residue just after RST opens; capacitor 1 is left out because CHG overwrites it
-let n = floor((2*period + settle)/grid + 0.5)
+let n = floor((4*period + settle)/grid + 0.5)
 let reset_residue_lsb = 0
 foreach k 2 3 4 5 6 7 8
   let cap_a = a$k
@@ -118,23 +170,31 @@ foreach k 2 3 4 5 6 7 8
   let reset_residue_lsb = max(reset_residue_lsb, max(abs(cap_a[n]), abs(cap_b[n]))/lsb)
 end
 
+* every plate against VCM just after RST opens; capacitor 1's upper plates are left out as above,
+* and the lower plates of capacitors 1 and 8 stand for the rest, which stay on HL
+let plate_residue_mv = 0
+foreach plate pa2 pa3 pa4 pa5 pa6 pa7 pa8 pb2 pb3 pb4 pb5 pb6 pb7 pb8 qa1 qa8 qb1 qb8
+  let plate_residue_mv = max(plate_residue_mv, 1000*abs({$plate}[n]))
+end
+let vb_min = vecmin(vbrail[floor(t14/grid),length(vbrail) - 1])
+
 * reference charge of capacitor 1 with the gain capacitor: settled before CHG opens, kept after
-let n = floor((3*period - 0.2n)/grid + 0.5)
+let n = floor((5*period - 0.2n)/grid + 0.5)
 let charge_settle_pct = 100*max(abs(a1[n]/vref_a - 1), abs(b1[n]/vref_b - 1))
-let n = floor((3*period + settle)/grid + 0.5)
+let n = floor((5*period + settle)/grid + 0.5)
 let charge_error_pct = 100*max(abs(a1[n]/vref_a - 1), abs(b1[n]/vref_b - 1))
 
 * sharing: capacitor k+1 at the end of slot k against half of capacitor k at its start. The gain
 * capacitor makes the first share other than a half, so pair 1-2 counts the difference left between
 * its two capacitors.
 let slot_end = vector(8)
-let slot_end[1] = 5
-let slot_end[2] = 7
-let slot_end[3] = 9
-let slot_end[4] = 11
-let slot_end[5] = 13
-let slot_end[6] = 14
-let slot_end[7] = 15
+let slot_end[1] = 7
+let slot_end[2] = 9
+let slot_end[3] = 11
+let slot_end[4] = 13
+let slot_end[5] = 15
+let slot_end[6] = 16
+let slot_end[7] = 17
 let share_error_lsb = 0
 let k = 1
 foreach next 2 3 4 5 6 7 8
@@ -159,6 +219,8 @@ echo "share_error_lsb = $&share_error_lsb"
 echo "reset_residue_lsb = $&reset_residue_lsb"
 echo "charge_settle_pct = $&charge_settle_pct"
 echo "charge_error_pct = $&charge_error_pct"
+echo "plate_residue_mv = $&plate_residue_mv"
+echo "vb_min = $&vb_min"
 quit 0
 .endc
 .end

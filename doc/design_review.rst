@@ -3,7 +3,8 @@ Design review
 
 Before any circuit was drawn, the plan was checked against the specification by working concrete
 cases through it and recomputing its budgets. The first table holds the findings that changed the
-architecture, the second the cases of a second reading of the plan. Severity says which row a
+architecture, the second the cases of a second reading of the plan, and the third the findings on
+the second revision of the plan and on the first transistor converter. Severity says which row a
 fault would have broken.
 
 Architecture findings
@@ -52,8 +53,10 @@ Architecture findings
    * - 6
      - Mid-rail switches below threshold at slow_cold; sharing and reset do not settle.
      - blocks slow_cold rows
-     - Switches near VCM use L = 0.5 um; sharing spread over cycles 1 to 12; reset in 14, 15, 0.
-     - ``switch_res`` and ``settle`` benches at slow_cold.
+     - Switches near VCM use L = 0.5 um; sharing spread over cycles 1 to 12; the upper plates
+       reset in cycles 14 and 15, and the lower plates stay on VCM from cycle 14 until their
+       last share ends.
+     - ``switch_res`` at slow_cold; ``settle`` at every corner.
    * - 7
      - A 2/0.13 um StrongARM pair adds 2.2 mV of offset through a gain of 5.
      - blocks offset_3sigma
@@ -106,10 +109,10 @@ shortest simulation that could show it, where the part exists.
        (1.14 %) against 0.6 % and 0.2 %. With these plates a sweep of C_X in the charge model
        (``model/chain.py``, model) keeps 1.0 LSB of DNL and 12 missing codes at its best.
      - blocks dnl
-     - None yet. Gate boosting of the sharing and reset switches, or holding the lower plates
-       on VCM through the share, would let narrower switches meet the settling rows. Open.
-     - ``switch_res`` prints the plate loads at each corner; model DNL is pending with the model
-       bench.
+     - Every mid-rail switch is a bootstrapped NMOS, and the lower plates are held on VCM
+       through the share, so one narrow switch joins the upper plates (see 16 and 18).
+     - ``plates`` prints the load of every plate type at each corner against its row; model DNL
+       is pending with the model bench.
    * - 13
      - The sequencer and the phase generator both start from the rising CLK edge, so a switch
        control that changes late in its cycle can close before the control it replaces has
@@ -141,3 +144,105 @@ shortest simulation that could show it, where the part exists.
        built yet.
      - ``comparator_cx_shift`` (own row, pending); the code-width comparison comes with the
        agreement bench (pending).
+
+Second revision and the first converter
+---------------------------------------
+
+The first converter missed the plate budget by a factor of 2 to 6, and the plan was revised. The
+revision was read again, and so were the first converter's netlists and benches with its block
+benches run at three corners. These findings came out of both readings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The MIM bottom plate alone carries 7.6 fF per 1 pF unit (Metal5 area and perimeter), 30 to
+       33 fF on a 4 pF capacitor, more than the whole lower-plate budget.
+     - blocks dnl
+     - The budget counts the MIM's own metal apart and limits what is added to it: 0.15 % of C
+       on the bottom-plate terminal and 0.2 % on the other plate. Each capacitor is four 2 pF
+       units (8 pF), where the perimeter share is lower.
+     - ``plates`` at every corner (``lower_plate_load``, ``upper_plate_load``); the sizing table
+       (``doc/sizing.rst``).
+   * - 17
+     - C_X was mostly MOS gate, which moves against the MIM over the corners (-11 % at
+       slow_cold, +7 % at fast_hot against +-10 % for the MIM). At a MOS share of 0.4 the model
+       gives DNL of 0.5 LSB at fast_hot.
+     - blocks dnl
+     - Capacitors of 8 pF, so that the preamp pair is near a quarter of C_X and the rest is MIM
+       trim.
+     - The sizing table at the three corners and at the two crossings of MIM and MOS corners.
+   * - 18
+     - A reset switch boosted by a full VDD above VCM closes on a plate at 0.2 V with 1.72 V
+       across its oxide at fast_hot.
+     - lifetime
+     - Switches with one side on VCM take their gate from a rail at VDD + VREFN, and the share
+       and gain switches take a boost of VDD - 0.4 V that follows the channel, so no gate is
+       more than VDD from either terminal.
+     - ``events`` prints the largest gate-source and gate-drain voltage over a power-up, a
+       conversion and a reset (row ``oxide`` at fast_hot).
+   * - 19
+     - Balance windows were quoted at plate loads far below the real ones.
+     - blocks dnl
+     - The sizing script takes plate loads, unit values and the comparator node's charge from
+       block simulations at each corner.
+     - ``make sizing`` and its table.
+   * - 20
+     - The power bench alone ran 43 minutes, and CI exceeded 40 minutes before the array, the
+       model and the flow were added.
+     - CI time
+     - The power figure is the sum of two runs made side by side: the analog part with the
+       co-simulated sequencer, and the kit-cell sequencer alone on the same decisions.
+     - CPU time per bench in the README, as CI measured it.
+   * - 21
+     - The share, charge and gain switches of capacitor 1 split the plates of the VREFP and VREFN
+       capacitors by about 90 mV at tt, while the settle rows read only upper minus lower plate.
+     - blocks dc_levels, testmode_code, dnl
+     - Bootstrapped switches keep their gate-source voltage whatever the plate voltage, so both
+       polarities take the same charge. The lower plates stay on VCM through the share. The
+       comparator-node transmission gates are sized for equal N and P channel charge at VCM.
+     - ``events`` prints every plate against VCM and A minus B after each switch event, at every
+       corner (row ``injection_ab``); the model takes the injected charge per event.
+   * - 22
+     - Reset left every plate 6 to 178 mV from VCM, and ``reset_settling`` could not see it.
+     - blocks dc_levels, testmode_code
+     - Bootstrapped reset and hold switches.
+     - ``events`` row ``plate_reset``: every plate within 10 mV of VCM after its switch opens, at
+       every corner.
+   * - 23
+     - C_X and the gain-setting capacitor were fitted by converter runs at tt, and the model moves
+       the mid-scale code width by 0.7 to 0.9 LSB between the corner ends.
+     - blocks dc_levels at the corners
+     - Both are chosen from the table of ``scripts/size_dac.py`` over the three corners and the
+       two crossings.
+     - ``doc/sizing.rst``; ``dc_levels`` and ``mid_scale_step`` at every corner.
+   * - 24
+     - Comparator-node settling at slow_cold was only estimated (10 to 15 ns against a 31 ns
+       window).
+     - risk at slow_cold
+     - None needed if the figure holds.
+     - ``events`` row ``x_settle``: settling error at the last strobe at slow_cold, 0.1 LSB.
+   * - 25
+     - The share rows ran at slow_cold only, while injection makes the share error larger at
+       fast_hot.
+     - weak check
+     - ``share_settling`` and ``reset_settling`` run at every corner.
+     - ``settle`` at every corner.
+   * - 26
+     - The top-plate switch opening before the input switch at the sampling instant rested on a
+       0.3 ns claim.
+     - weak check
+     - The gap is measured.
+     - ``events`` row ``top_gap`` at every corner, and the crossing runs (``doc/crossings.rst``).
+   * - 27
+     - ``midconversion_reset`` reads the same code as the test-mode conversion, so it cannot
+       tell a reset fault from offset.
+     - weak check
+     - The deck prints the reset code minus the test-mode code of the same run.
+     - ``midconversion_reset_shift`` at every corner.

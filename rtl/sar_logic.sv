@@ -6,8 +6,9 @@
 // of a conversion, and the decisions d1..d8 are taken from DEC at the CLK edges that end cycles 6 to 13.
 // Every switch control is the AND of a break register on CLK, which loads the switch state of the cycle
 // being entered, and a make register on PH1, which copies it a phase gap later, so switches open at CLK
-// and close at PH1. Reset opens every switch and restarts at the two reference-reset cycles, which
-// flag no code.
+// and close at PH1. The lower plates of the reference capacitors stay on VCM from the reset cycles
+// until their last share ends. Reset opens every switch and restarts at the two reference-reset
+// cycles, which flag no code.
 module sar_logic (
     input  logic       clk,
     input  logic       ph1,
@@ -21,6 +22,7 @@ module sar_logic (
     output logic [7:1] cs,
     output logic [7:1] cx,
     output logic       rst,
+    output logic [8:1] hl,
     output logic       chg,
     output logic       gpar,
     output logic [7:1] sh,
@@ -31,7 +33,7 @@ module sar_logic (
     output logic       eoc
 );
 
-    localparam int Switches = 43;
+    localparam int Switches = 50;
 
     logic [3:0] cycle;
     logic [3:0] next_cycle;
@@ -47,6 +49,7 @@ module sar_logic (
 
     logic       next_trk, next_flp, next_top, next_ce0, next_rst, next_chg, next_gpar, next_pen;
     logic [7:1] next_cs, next_cx, next_sh, next_xs, next_xx;
+    logic [7:1] next_hl;
 
     // Switch state of the cycle being entered
     always_comb begin
@@ -75,6 +78,15 @@ module sar_logic (
         next_sh[5] = next_cycle == 4'd9 || next_cycle == 4'd10;
         next_sh[6] = next_cycle == 4'd11;
         next_sh[7] = next_cycle == 4'd12;
+
+        // Lower plates sit on VCM from the reset until their last share ends
+        next_hl[1] = next_cycle >= 4'd14 || next_cycle <= 4'd2;
+        next_hl[2] = next_cycle >= 4'd14 || next_cycle <= 4'd4;
+        next_hl[3] = next_cycle >= 4'd14 || next_cycle <= 4'd6;
+        next_hl[4] = next_cycle >= 4'd14 || next_cycle <= 4'd8;
+        next_hl[5] = next_cycle >= 4'd14 || next_cycle <= 4'd10;
+        next_hl[6] = next_cycle >= 4'd14 || next_cycle <= 4'd11;
+        next_hl[7] = next_cycle >= 4'd14 || next_cycle <= 4'd12;
     end
 
     // Comparator-end switches and lower-plate crossbars
@@ -93,8 +105,8 @@ module sar_logic (
         assign next_xx[k] = held && !straight;
     end
 
-    assign target = {next_trk, next_flp, next_top, next_ce0, next_cs, next_cx, next_rst, next_chg,
-                     next_gpar, next_sh, next_xs, next_xx, next_pen};
+    assign target = {next_trk, next_flp, next_top, next_ce0, next_cs, next_cx, next_rst, next_hl,
+                     next_chg, next_gpar, next_sh, next_xs, next_xx, next_pen};
 
     // Counter, decisions, TEST and result
     always_ff @(posedge clk or negedge rst_n) begin
@@ -136,6 +148,9 @@ module sar_logic (
             make_q <= break_q;
     end
 
-    assign {trk, flp, top, ce0, cs, cx, rst, chg, gpar, sh, xs, xx, pen} = break_q & make_q;
+    assign {trk, flp, top, ce0, cs, cx, rst, hl[7:1], chg, gpar, sh, xs, xx, pen} = break_q & make_q;
+
+    // Capacitor 8 shares only with capacitor 7, so its lower plates are held exactly as 7's are.
+    assign hl[8] = hl[7];
 
 endmodule

@@ -11,7 +11,9 @@ module sar_logic_tb;
     typedef struct packed {
         logic       trk, flp, top, ce0;
         logic [7:1] cs, cx;
-        logic       rst, chg, gpar;
+        logic       rst;
+        logic [8:1] hl;
+        logic       chg, gpar;
         logic [7:1] sh, xs, xx;
         logic       pen;
     } switch_set;
@@ -24,12 +26,13 @@ module sar_logic_tb;
 
     wire       trk, flp, top, ce0, rst, chg, gpar, pen, eoc;
     wire [7:1] cs, cx, sh, xs, xx;
+    wire [8:1] hl;
     wire [7:0] d;
 
     sar_logic dut (.*);
 
     switch_set sw;
-    assign sw = {trk, flp, top, ce0, cs, cx, rst, chg, gpar, sh, xs, xx, pen};
+    assign sw = {trk, flp, top, ce0, cs, cx, rst, hl, chg, gpar, sh, xs, xx, pen};
 
     // Clock and the make phase
     always begin
@@ -41,7 +44,7 @@ module sar_logic_tb;
     end
 
     // Reference cycle count, decisions, mode and expected result
-    logic [14:0] schedule [0:15];
+    logic [22:0] schedule [0:15];
     int cycle_ref = 13;
     bit fresh = 1'b1;
     bit conversion_open = 1'b0;
@@ -84,7 +87,8 @@ module sar_logic_tb;
             cap_b[k] = 0.0;
         end
 
-    // Reset, reference charge and sharing act on the capacitors as ideal equal capacitors.
+    // Reset, reference charge and sharing act on the capacitors as ideal equal capacitors. Each needs
+    // the capacitor's lower plate held on VCM.
     task automatic update_charges();
         real shared;
         if (top === 1'b1 && trk === 1'b1 && flp !== 1'b1) begin
@@ -97,15 +101,21 @@ module sar_logic_tb;
         end
         if (rst === 1'b1)
             for (int k = 1; k <= 8; k++) begin
+                if (armed && hl[k] !== 1'b1)
+                    fail($sformatf("upper plates of capacitor %0d reset with the lower plates floating", k));
                 cap_a[k] = 0.0;
                 cap_b[k] = 0.0;
             end
         if (chg === 1'b1) begin
+            if (armed && hl[1] !== 1'b1)
+                fail("capacitor 1 charged with its lower plates floating");
             cap_a[1] = 64.0;
             cap_b[1] = -64.0;
         end
         for (int k = 1; k <= 7; k++)
             if (sh[k] === 1'b1) begin
+                if (armed && (hl[k] !== 1'b1 || hl[k + 1] !== 1'b1))
+                    fail($sformatf("share %0d with a lower plate floating", k));
                 shared = (cap_a[k] + cap_a[k + 1]) / 2.0;
                 cap_a[k] = shared;
                 cap_a[k + 1] = shared;
@@ -185,7 +195,7 @@ module sar_logic_tb;
             step_mask = (k <= 7) ? 7'b1 << (k - 1) : '0;
             below = (k >= 2) ? 7'b1 << (k - 2) : '0;
             above = (k <= 6) ? 7'b1 << k : '0;
-            plate_mask[n] = {4'b0000, step_mask, step_mask, 1'b1, k == 1, k == 1,
+            plate_mask[n] = {4'b0000, step_mask, step_mask, 1'b1, 8'b0, k == 1, k == 1,
                              below | step_mask, above, above, 1'b0};
             plate_name[n] = $sformatf("UA%0d/UB%0d", k, k);
             n++;
@@ -195,8 +205,8 @@ module sar_logic_tb;
         for (int k = 1; k <= 8; k++) begin
             step_mask = (k <= 7) ? 7'b1 << (k - 1) : '0;
             below = (k >= 2) ? 7'b1 << (k - 2) : '0;
-            plate_mask[n] = {4'b0000, 7'b0, 7'b0, 1'b1, k == 1, k == 1,
-                             below | step_mask, step_mask, step_mask, 1'b0};
+            plate_mask[n] = {4'b0000, 7'b0, 7'b0, 1'b0, 8'b1 << (k - 1), 1'b0, 1'b0,
+                             7'b0, step_mask, step_mask, 1'b0};
             plate_name[n] = $sformatf("LA%0d/LB%0d", k, k);
             n++;
         end
@@ -273,7 +283,7 @@ module sar_logic_tb;
     always @(negedge clk) begin
         real xp, xn, residual, expected_residual;
         bit valid_p, valid_n;
-        logic [14:0] row;
+        logic [22:0] row;
         int k;
 
         #(Gap);
@@ -291,9 +301,10 @@ module sar_logic_tb;
             // Fixed schedule
             row = schedule[cycle_ref];
             if (mode && cycle_ref <= 5)
-                row[14:13] = 2'b01;
+                row[22:21] = 2'b01;
             if ({sw.trk, sw.flp, sw.top, sw.ce0, sw.rst, sw.chg, sw.gpar, sw.pen,
-                 sw.sh[1], sw.sh[2], sw.sh[3], sw.sh[4], sw.sh[5], sw.sh[6], sw.sh[7]} !== row)
+                 sw.sh[1], sw.sh[2], sw.sh[3], sw.sh[4], sw.sh[5], sw.sh[6], sw.sh[7],
+                 sw.hl[1], sw.hl[2], sw.hl[3], sw.hl[4], sw.hl[5], sw.hl[6], sw.hl[7], sw.hl[8]} !== row)
                 fail($sformatf("switches %b against schedule %b", sw, row));
             for (int j = 1; j <= 7; j++) begin
                 if ((cs[j] | cx[j]) !== (cycle_ref == 6 + j))
@@ -395,17 +406,17 @@ module sar_logic_tb;
     end
 
     // Unknown outputs after reset
-    logic [51:0] unknown = '0;
+    logic [59:0] unknown = '0;
     bit watch_unknown = 1'b0;
 
-    wire [51:0] outputs = {sw, d, eoc};
+    wire [59:0] outputs = {sw, d, eoc};
 
     // Samples fall between the clock edges and the reset edge.
     initial begin
         #0.25;
         forever begin
             if (watch_unknown)
-                for (int i = 0; i < 52; i++)
+                for (int i = 0; i < 60; i++)
                     if ($isunknown(outputs[i]))
                         unknown[i] = 1'b1;
             #0.5;

@@ -1,6 +1,6 @@
-* power: whole converter with the sequencer as kit standard cells, one conversion after a settling one
+* power, analog part: whole converter with the co-simulated sequencer, one conversion after a settling one
 .include netlist/sar_adc.spice
-.include build/sar_logic/sar_logic_cells.spice
+.include netlist/sar_logic_cosim.spice
 
 * supplies and bench references
 * Reset leaves every DAC plate floating, where no operating point exists, so the run starts from
@@ -44,8 +44,10 @@ Ceoc eoc 0 10f
 save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(eoc) v(vdd) i(vdd)
 tran 0.2n 2.2u 0 2n uic
 
-* The second conversion runs from 1197.5 ns to 2197.5 ns; its code is read in its cycle 14.
-meas tran isupply avg i(vdd) from=1197.5n to=2197.5n
+* The sequencer's outputs come from ideal bridges, so this supply carries the analog blocks alone.
+* The window is the 16 cycles from cycle 14 of the settling conversion (1072.5 ns) to cycle 14 of the
+* measured one, the same window that the kit-cell run measures after its reset.
+meas tran isupply avg i(vdd) from=1072.5n to=2072.5n
 meas tran vsupply find v(vdd) at=150n
 let vth = vsupply / 2
 let code = 0
@@ -61,7 +63,7 @@ if eocv lt vth
   let code_error = 255
 end
 let supply_uw = -1e6 * isupply * vsupply
-echo "supply_uw = $&supply_uw"
+echo "analog_uw = $&supply_uw"
 echo "power_code = $&code"
 echo "code_error_lsb = $&code_error"
 rusage time

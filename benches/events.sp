@@ -1,0 +1,383 @@
+DAC plate events over one conversion and the reset after it, with the co-simulated sequencer
+
+* The sampler, ladder, boost pump, phase generator and sequencer run from power-up through the
+* reset cycles, one conversion and the next reset. DEC comes from the bench as a fixed pattern,
+* d = 1 0 0 1 1 0 1 0 (code 154), and the input sits at the centre of that code, so every plate
+* takes the voltages of a real conversion without a comparator decision. The preamp loads the
+* comparator nodes as in the converter.
+.include netlist/sar_logic_cosim.spice
+
+* With XSPICE devices in the circuit ngspice tightens trtol from 7 to 1, which more than doubles
+* the time points. At 3 every figure of this bench moved by under 0.3 % at tt, for 35 % less CPU
+* time, while 7 stopped on a time step too small at the first insertion.
+.option xtrtol=3
+
+* supplies and references, from zero with the supply ramping up
+Vdd vdd 0 pwl(0 0 10n {vdd})
+Vss vss 0 0
+Vvcm vcm_src 0 {vcm}
+Rvcm vcm_src vcm 5
+Vrefp refp_src 0 {vrefp}
+Rrefp refp_src vrefp 5
+Vrefn refn_src 0 {vrefn}
+Rrefn refn_src vrefn 5
+
+* Clock at 16 MHz. The high phase of cycle 13 is one period longer, so the comparator nodes reach
+* their settled value before the late strobe, while the strobe time of a regular cycle is known
+* from cycle 12. Conversion 1 starts at 197.5 ns, and the stretch moves cycle 14 to 1135 ns.
+.param stretch=62.5n
+Vclk_a clk_a 0 pulse(0 {vdd} 10n 0.2n 0.2n 31.05n 62.5n 16)
+Vclk_b clk_b clk_a pulse(0 {vdd} 1010n 0.2n 0.2n {31.05n+stretch} 1 1)
+Vclk_c clk_src clk_b pulse(0 {vdd} {1072.5n+stretch} 0.2n 0.2n 31.05n 62.5n)
+Rclk clk_src clk 50
+
+* reset released before the edge at 72.5 ns, which enters cycle 14
+Vrst rst_src 0 pwl(0 0 40n 0 40.2n {vdd})
+Rrst rst_src rst_n 50
+Vtest test_src 0 0
+Rtest test_src test 50
+
+* d_k is set in the middle of cycle 5+k and taken at the clock edge that ends it
+Vdec dec_src 0 pwl(0 0 603.75n 0 603.95n {vdd} 666.25n {vdd} 666.45n 0 791.25n 0 791.45n {vdd}
++ 916.25n {vdd} 916.45n 0 978.75n 0 978.95n {vdd} 1041.25n {vdd} 1041.45n 0)
+Rdec dec_src dec 1k
+Cdec dec 0 5f
+
+* input at the centre of code 154, (154 - 127.5) * 6.25 mV
+.param level=165.625m
+Vip vip_src 0 {vcm+level/2}
+Vin vin_src 0 {vcm-level/2}
+Rip vip_src vip 1k
+Rin vin_src vin 1k
+
+Xsampler vdd vss vb vrefn vip vin vcm xp xn sp sn ua1 ua2 ua3 ua4 ua5 ua6 ua7 ub1 ub2 ub3 ub4 ub5 ub6 ub7
++ trk flp top ce0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cx1 cx2 cx3 cx4 cx5 cx6 cx7 dac_sampler
+Xladder vdd vss vb vcm vrefp vrefn sp sn ua1 ua2 ua3 ua4 ua5 ua6 ua7 ub1 ub2 ub3 ub4 ub5 ub6 ub7
++ rst hl1 hl2 hl3 hl4 hl5 hl6 hl7 hl8 chg gpar sh1 sh2 sh3 sh4 sh5 sh6 sh7
++ xs1 xs2 xs3 xs4 xs5 xs6 xs7 xx1 xx2 xx3 xx4 xx5 xx6 xx7 dac_ladder
+Xpump vdd vss vrefn ph1 ph2 vb boost_pump
+Xphase vdd vss clk ph1 ph2 phase_gen
+Xlogic vdd vss clk ph1 rst_n test dec trk flp top ce0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cx1 cx2 cx3 cx4 cx5 cx6 cx7
++ rst hl1 hl2 hl3 hl4 hl5 hl6 hl7 hl8 chg gpar sh1 sh2 sh3 sh4 sh5 sh6 sh7
++ xs1 xs2 xs3 xs4 xs5 xs6 xs7 xx1 xx2 xx3 xx4 xx5 xx6 xx7 pen d0 d1 d2 d3 d4 d5 d6 d7 eoc sar_logic
+Xpreamp vdd vss xn xp prep pren pen preamp
+
+* Estimated wire loads, as in the converter. The latch is left out, and its input pair is an
+* estimated 10 fF on each preamp output.
+Cw_xp xp 0 6f
+Cw_xn xn 0 6f
+Cw_prep prep 0 3f
+Cw_pren pren 0 3f
+Cl_prep prep 0 10f
+Cl_pren pren 0 10f
+Cw_ph1 ph1 0 15f
+Cw_ph2 ph2 0 10f
+
+* Threshold probe, a copy of the top-plate switch's device (keep its size with the sampler's) with
+* its source on VCM and 50 mV across it. Its gate ramps slowly over the run, and the threshold is
+* the gate voltage at 100 nA * W/L.
+Vprobe_s probe_s 0 {vcm}
+Vprobe_d probe_d 0 {vcm+50m}
+Vprobe_g probe_g 0 pwl(0 {vcm} 1280n {vcm+1.0})
+Xprobe probe_d probe_g probe_s 0 sg13_lv_nmos w=3u l=0.5u ng=2
+
+.control
+set num_threads=1
+
+* Terminals of every MOS device of the sampler, the ladder and the boost pump, listed from this
+* run's own netlists for the oxide check, each flagged when it hangs on the boost domain (every
+* bootstrapped switch, boosted driver and boost circuit, and the whole pump). A failed listing
+* leaves the count at zero.
+set oxide_count = 0
+shell python3 $ROOT/benches/oxide_devices.py run.sp cells.spice oxide_devices.ngs vb vdd:vss:vcm:vrefp:vrefn xpump xsampler xladder xpump
+source oxide_devices.ngs
+if $oxide_count eq 0
+  echo "events: no device list for the oxide check"
+  quit 1
+end
+save $oxide_nodes
+
+* plates, clocks and comparator nodes; a sourced script drops the saves made before it
+save vdd vss vcm vb vrefn clk ph1 ph2 xp xn vprobe_d#branch probe_g probe_s
+save ua1 ua2 ua3 ua4 ua5 ua6 ua7 xladder.ua8 ub1 ub2 ub3 ub4 ub5 ub6 ub7 xladder.ub8
+save xladder.la1 xladder.la2 xladder.la3 xladder.la4 xladder.la5 xladder.la6 xladder.la7 xladder.la8
+save xladder.lb1 xladder.lb2 xladder.lb3 xladder.lb4 xladder.lb5 xladder.lb6 xladder.lb7 xladder.lb8
+save sp sn xsampler.top_v xsampler.trk_h xsampler.trk_l
+
+* A failed transient leaves no time vector, so finished keeps the value set here.
+let finished = 0
+tran 50p 1280n 0 1n uic
+let finished = time[length(time) - 1] ge 1279n
+if finished eq 0
+  echo "events: the transient did not finish"
+  quit 1
+end
+
+let lsb = 6.25m
+let half = v(vdd)[length(time) - 1]/2
+let failed = 0
+
+* Clock edges of cycles 0 to 15 of the conversion and cycle 0 of the next (rises 4 to 20), and
+* the PH1 edge after each. A measure that finds no edge keeps its old value, so each one starts
+* from -1 and is checked.
+let t_clk = vector(17)
+let t_ph1 = vector(17)
+let c = 0
+repeat 17
+  let rise = c + 4
+  let edge = -1
+  meas tran edge when v(clk)=half rise=$&rise
+  let t_clk[c] = edge
+  let edge_from = edge
+  let edge = -1
+  meas tran edge when v(ph1)=half rise=1 td=$&edge_from
+  let t_ph1[c] = edge
+  if t_clk[c] lt 0 or t_ph1[c] le t_clk[c]
+    echo "events: no clock or PH1 edge in cycle $&c"
+    let failed = 1
+  end
+  let c = c + 1
+end
+if failed
+  quit 1
+end
+
+* gate rail at the start of the conversion and at the end of the run, for reference
+let vb_start = -1
+let vb_end = -1
+let t_from = t_clk[0]
+meas tran vb_start find v(vb) at=$&t_from
+let t_from = t_clk[16]
+meas tran vb_end find v(vb) at=$&t_from
+if vb_start lt 0 or vb_end lt 0
+  echo "events: the gate rail was not read"
+  quit 1
+end
+
+* Sampling instant: the top-plate switch has opened once its gate is a threshold above VCM, and
+* the input switch starts to open when either gate has moved a tenth of the supply.
+let current = 100n*3/0.5
+let vth = -1
+meas tran vth find v(probe_g) when i(vprobe_d)=-current td=50n
+let vth = vth - v(probe_s)[0]
+let t_top = -1
+let t_trk_n = -1
+let t_trk_p = -1
+let above = v(vcm)[length(time) - 1] + vth
+let t_from = t_clk[6]
+meas tran t_top when v(xsampler.top_v)=above fall=1 td=$&t_from
+let level_n = 0.9*2*half
+let level_p = 0.1*2*half
+meas tran t_trk_n when v(xsampler.trk_h)=level_n fall=1 td=$&t_from
+meas tran t_trk_p when v(xsampler.trk_l)=level_p rise=1 td=$&t_from
+if vth le 0 or t_top lt 0 or t_trk_n lt 0 or t_trk_p lt 0
+  echo "events: the sampling instant was not found"
+  quit 1
+end
+let t_open = min(t_trk_n, t_trk_p)
+let top_gap_ns = (t_open - t_top)/1n
+let vth_mv = vth/1m
+
+* The top plates have left their reset once the top-plate switch is off, and are read before the
+* input switch starts to open and moves them with its own charge.
+let sp_open = -10
+let sn_open = -10
+let vcm_open = -10
+meas tran sp_open find v(sp) at=$&t_open
+meas tran sn_open find v(sn) at=$&t_open
+meas tran vcm_open find v(vcm) at=$&t_open
+if sp_open lt -1 or sn_open lt -1 or vcm_open lt -1
+  echo "events: the top plates were not read at the sampling instant"
+  quit 1
+end
+let top_reset_v = max(abs(sp_open - vcm_open), abs(sn_open - vcm_open))
+let top_reset_mv = top_reset_v/1m
+
+* Comparator node at the last strobe. The strobe of cycle 13 would come as long after its clock
+* edge as it did in cycle 12. The stretched cycle strobes a period later, and XP - XN just before
+* that is taken as the settled value.
+let t_strobe12 = -1
+let t_late = -1
+let t_from = t_clk[12]
+meas tran t_strobe12 when v(ph2)=half rise=1 td=$&t_from
+let t_from = t_clk[13]
+meas tran t_late when v(ph2)=half rise=1 td=$&t_from
+let t_strobe = t_clk[13] + t_strobe12 - t_clk[12]
+if t_strobe12 lt 0 or t_late lt t_strobe + 50n or t_late gt t_clk[14]
+  echo "events: the strobes of cycles 12 and 13 were not found"
+  quit 1
+end
+let t_settled = t_late - 0.5n
+let xp_strobe = -10
+let xn_strobe = -10
+let xp_settled = -10
+let xn_settled = -10
+meas tran xp_strobe find v(xp) at=$&t_strobe
+meas tran xn_strobe find v(xn) at=$&t_strobe
+meas tran xp_settled find v(xp) at=$&t_settled
+meas tran xn_settled find v(xn) at=$&t_settled
+if xp_strobe lt -1 or xn_strobe lt -1 or xp_settled lt -1 or xn_settled lt -1
+  echo "events: the comparator nodes were not read at the strobes"
+  quit 1
+end
+let x_strobe = xp_strobe - xn_strobe
+let x_settled = xp_settled - xn_settled
+let x_settle_lsb = abs(x_strobe - x_settled)/lsb
+let x_strobe_mv = x_strobe/1m
+let x_settled_mv = x_settled/1m
+
+* Oxide: largest |Vgs| and |Vgd| over the whole run, power-up included, of every device on the
+* boost domain, and for reference of every device of the three blocks. A node missing from the
+* saved data leaves the peak at -1 and fails the bench.
+let oxide_max_v = 0
+let oxide_time = 0
+set oxide_device = none
+let oxide_all_v = 0
+let oxide_all_time = 0
+set oxide_all_device = none
+let n = 1
+repeat $oxide_count
+  set d = $oxide_drains[$&n]
+  set g = $oxide_gates[$&n]
+  set s = $oxide_sources[$&n]
+  set boost = $oxide_boost[$&n]
+  unlet stress
+  let peak = -1
+  let stress = max(abs(v($g) - v($d)), abs(v($g) - v($s)))
+  let peak = vecmax(stress)
+  if peak lt 0
+    echo "events: no data for the terminals of $oxide_names[$&n]"
+    quit 1
+  end
+  if peak gt oxide_all_v
+    let oxide_all_v = peak
+    set oxide_all_device = $oxide_names[$&n]
+    let oxide_all_time = vecmax(time*(stress ge peak))
+  end
+  if $boost eq 1 and peak gt oxide_max_v
+    let oxide_max_v = peak
+    set oxide_device = $oxide_names[$&n]
+    let oxide_time = vecmax(time*(stress ge peak))
+  end
+  let n = n + 1
+end
+let oxide_time_ns = oxide_time/1n
+let oxide_all_time_ns = oxide_all_time/1n
+echo "oxide: $oxide_boost_count boost devices, worst $oxide_device at $&oxide_time_ns ns"
+echo "oxide: all $oxide_count devices, worst $oxide_all_device at $&oxide_all_time_ns ns"
+
+set plates = ( ua1 ua2 ua3 ua4 ua5 ua6 ua7 xladder.ua8 ub1 ub2 ub3 ub4 ub5 ub6 ub7 xladder.ub8
++ xladder.la1 xladder.la2 xladder.la3 xladder.la4 xladder.la5 xladder.la6 xladder.la7 xladder.la8
++ xladder.lb1 xladder.lb2 xladder.lb3 xladder.lb4 xladder.lb5 xladder.lb6 xladder.lb7 xladder.lb8 sp sn )
+let point = vector(length(time))
+
+* Every plate against VCM after each switch event. After a CLK edge the plates are read just
+* before PH1 rises, when the switches of that edge have opened and none has closed yet. After a
+* PH1 edge they are read just before the next CLK edge, once the closed switches have acted.
+* Rows hold 32 plates and SP, SN: upper A, upper B, lower A, lower B, each for capacitors 1 to 8.
+let reading = vector(34)
+let readings = vector(33*34)
+let read_times = vector(33)
+let event = 0
+let c = 0
+repeat 17
+  let kind = 0
+  repeat 2
+    if c lt 16 or kind eq 0
+      if kind eq 0
+        let t_read = t_ph1[c] - 0.3n
+      else
+        let t_read = t_clk[c + 1] - 0.3n
+      end
+      let i = vecmax(point*(time le t_read))
+      let share = (t_read - time[i])/(time[i + 1] - time[i])
+      let vcm_now = v(vcm)[i] + share*(v(vcm)[i + 1] - v(vcm)[i])
+      let p = 1
+      repeat 34
+        set plate = $plates[$&p]
+        let trace = v($plate)
+        let reading[p - 1] = trace[i] + share*(trace[i + 1] - trace[i]) - vcm_now
+        let readings[event*34 + p - 1] = reading[p - 1]
+        let p = p + 1
+      end
+      let read_times[event] = t_read
+      let mv = floor(reading/0.1m + 0.5)/10
+      let upper_a = mv[0,7]
+      let upper_b = mv[8,15]
+      let lower_a = mv[16,23]
+      let lower_b = mv[24,31]
+      let upper_ab = upper_a - upper_b
+      let lower_ab = lower_a - lower_b
+      let top = mv[32,33]
+      let top_ab = mv[32] - mv[33]
+      let t_ns = floor(t_read/10p + 0.5)/100
+      let cycle = c - 16*(c eq 16)
+      if kind eq 0
+        echo "cycle $&cycle after CLK, read at $&t_ns ns, plate - VCM in mV"
+      else
+        echo "cycle $&cycle after PH1, read at $&t_ns ns, plate - VCM in mV"
+      end
+      echo "  upper A      $&upper_a"
+      echo "  upper B      $&upper_b"
+      echo "  upper A - B  $&upper_ab"
+      echo "  lower A      $&lower_a"
+      echo "  lower B      $&lower_b"
+      echo "  lower A - B  $&lower_ab"
+      echo "  SP SN, SP - SN  $&top $&top_ab"
+      let event = event + 1
+    end
+    let kind = kind + 1
+  end
+  let c = c + 1
+end
+
+* Event k = 2*cycle after CLK, 2*cycle + 1 after PH1; cycle 0 of the next conversion is event 32.
+* Plate indices as in the rows: 0-7 upper A, 8-15 upper B, 16-23 lower A, 24-31 lower B, 32-33 SP SN.
+* Residue after reset: upper plates just after RST opens (entering cycle 0, after power-up and after
+* the conversion), lower plate k just after HLk opens (entering cycles 3 5 7 9 11 12 13 13), and
+* the sampling capacitors' top plates at the sampling instant, as read above.
+let plate_reset_v = 0
+let injection_v = 0
+let p = 0
+repeat 8
+  let plate_reset_v = max(plate_reset_v, max(abs(readings[p]), abs(readings[8 + p])))
+  let plate_reset_v = max(plate_reset_v, max(abs(readings[32*34 + p]), abs(readings[32*34 + 8 + p])))
+  let p = p + 1
+end
+compose hold_opens values 3 5 7 9 11 12 13 13
+let k = 0
+repeat 8
+  let e = 2*hold_opens[k]
+  let la = readings[e*34 + 16 + k]
+  let lb = readings[e*34 + 24 + k]
+  let plate_reset_v = max(plate_reset_v, max(abs(la), abs(lb)))
+  let injection_v = max(injection_v, abs(la - lb))
+  let k = k + 1
+end
+let plate_reset_v = max(plate_reset_v, top_reset_v)
+let plate_reset_mv = plate_reset_v/1m
+
+* A lower plate that leaves its hold away from VCM by a different amount on A and B puts that
+* difference in series with the stack when the capacitor is inserted. It is counted at full weight
+* as a differential voltage at the comparator nodes, which is an upper bound: the part that only
+* moves the floating capacitor as a whole costs its plate parasitic alone.
+let injection_ab_lsb = injection_v/lsb
+
+echo "vb_start_v = $&vb_start"
+echo "vb_end_v = $&vb_end"
+echo "vth_top_mv = $&vth_mv"
+echo "top_reset_mv = $&top_reset_mv"
+echo "x_strobe_mv = $&x_strobe_mv"
+echo "x_settled_mv = $&x_settled_mv"
+echo "oxide_time_ns = $&oxide_time_ns"
+echo "plate_reset_mv = $&plate_reset_mv"
+echo "injection_ab_lsb = $&injection_ab_lsb"
+echo "oxide_all_v = $&oxide_all_v"
+echo "oxide_all_time_ns = $&oxide_all_time_ns"
+echo "oxide_max_v = $&oxide_max_v"
+echo "x_settle_lsb = $&x_settle_lsb"
+echo "top_gap_ns = $&top_gap_ns"
+rusage time
+quit 0
+.endc
+.end

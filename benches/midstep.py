@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+"""Mid-scale step error of the dclevels run, from the comparator input at each strobe."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+STEPS = 7
+STROBE = re.compile(r"^strobe_(\d+)_(\d+) = (\S+)$")
+
+
+def read_strobes(text, conversion):
+    """Comparator input XN - XP before the strobes of cycles 6 to 13 of one conversion."""
+    values = {}
+    for line in text.splitlines():
+        match = STROBE.match(line.strip())
+        if match and int(match.group(1)) == conversion:
+            values[int(match.group(2))] = float(match.group(3))
+    cycles = range(6, 6 + STEPS + 1)
+    missing = [cycle for cycle in cycles if cycle not in values]
+    if missing:
+        raise ValueError(f"conversion {conversion} has no strobe value for cycles {missing}")
+    return [values[cycle] for cycle in cycles]
+
+
+def mid_step_error(strobes):
+    """Error of the first DAC step against the rest, in LSB.
+
+    Step k moves the comparator input by S_k between strobes k - 1 and k. The codes next to
+    mid-scale are exactly one LSB wide when S_1 = S_2 + ... + S_7 + S_7, and one LSB at the
+    comparator is the full sum S_1 + S_2 + ... + S_7 + S_7 over 128. The result is the DNL of
+    code 127 (and of code 128), so it is positive when the first step is too large.
+    """
+    if len(strobes) != STEPS + 1:
+        raise ValueError(f"need {STEPS + 1} strobe values, got {len(strobes)}")
+    steps = [abs(after - before) for before, after in zip(strobes, strobes[1:])]
+    rest = sum(steps[1:]) + steps[-1]
+    total = steps[0] + rest
+    if not total > 0:
+        raise ValueError("the comparator input never moved")
+    return 128 * (steps[0] - rest) / total
+
+
+def main():
+    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    conversion = int(sys.argv[1]) if len(sys.argv) > 1 else 8
+    try:
+        strobes = read_strobes(log.read_text(), conversion)
+        error = mid_step_error(strobes)
+    except (OSError, ValueError) as problem:
+        print(f"midstep: {problem}", file=sys.stderr)
+        return 1
+    print(f"mid_step_error_lsb = {error:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

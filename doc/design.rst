@@ -1,0 +1,160 @@
+Design
+======
+
+The converter samples the differential input on two sampling capacitors and finds the code in
+eight comparisons. The thresholds come from a series-capacitor DAC. Each side (A towards VREFP,
+B towards VREFN) has eight reference capacitors of 8 pF, each four 2 pF ``cap_cmim`` units. Only
+capacitor 1 is charged from the references. Every later capacitor takes half the voltage of the
+one before it by charge sharing, and the decisions stack the halved voltages in series with the
+sampled input. A conversion takes 16 cycles of the 16 MHz clock.
+
+Comparator-end stack
+--------------------
+
+After the sample is taken, the comparator nodes XP and XN sit on the upper plates of the sampling
+capacitors (cycle 6, CE0), and the first decision d1 reads the input alone. In step k the upper
+plates of capacitor k are joined to the comparator nodes (CSk or CXk) and its lower plates are
+joined through a crossbar to whatever was on the comparator nodes before (XSk or XXk). So every
+new capacitor goes in between the comparator node and the chain behind it, and each comparator
+node always stays on its own stack. With d_k = 1 the A capacitor goes on XP and moves XN - XP
+down by its voltage. The crossbar of step k is straight when d_(k-1) = d_k and crossed otherwise,
+because the capacitor of step k - 1 then sits under the other node.
+
+For example, a zero input with a small positive offset reads d1 = 1. Capacitor 1 (about 0.4 V
+after the gain-setting capacitor is accounted for) then pulls XN - XP down by a half scale, d2
+reads 0, capacitor 2 goes in crossed and pushes back by a quarter scale, and so on down to
+capacitor 7. The code is 1000 0000 or 0111 1111.
+
+We insert at the comparator end, not at the far end of the chain, because the nodes buried in the
+chain then barely move after their own step. Their parasitics to substrate take almost no charge,
+and only two effects remain, which pull in opposite directions:
+
+- the comparator-node capacitance C_X takes a growing share of each new step as the chain behind
+  it shrinks, which makes later steps smaller;
+- the plates of the newly inserted capacitor were held at VCM or at the shared voltage, so their
+  parasitics take part of the residue when they join it, which makes later steps larger.
+
+Both scale with the inverse of the chain capacitance, so one ratio of C_X to C cancels them to
+first order for every bit. The window is narrow (about +-4 % of C_X/C for DNL within 0.45 LSB at
+our plate loads), so C_X must follow C over the corners. Most of C_X is a MIM trim capacitor on
+each comparator node, and the preamp pair is about a quarter of it, since MOS gate capacitance
+moves against the MIM over the corners.
+
+Balance fixes the spacing of the codes but not the gain. The input is attenuated once, by
+C_S/(C_S + C_X), while every step sees the whole chain. A gain-setting capacitor sits in parallel
+with capacitor 1 while it charges and first shares (GPAR, cycles 0 to 2), which scales every step
+alike and puts the full scale back. The C_X trim and the gain-setting capacitor are chosen from
+``scripts/size_dac.py`` (``make sizing``), which runs the charge model at the three corners and at
+the two crossings of MIM and MOS corners, with plate loads, unit values and the comparator node's
+charge taken from block simulations at each of them. ``doc/sizing.rst`` holds its last table.
+
+Plate loads
+-----------
+
+The balance holds only while the plates are light. The MIM bottom plate (Metal5) carries its own
+metal, about 13.5 fF per 2 pF unit or 54 fF per capacitor, which the netlist holds as an estimated
+capacitor until the array is drawn. On top of that we allow 0.15 % of C (12 fF) of junctions,
+bootstrap circuits, drivers and wiring on the bottom-plate terminal and 0.2 % (16 fF) on the other
+plate. The upper plates matter most, because they sit on the comparator node in their own step
+and then stay inside the chain. The ``plates`` bench prints both loads at every corner.
+
+During a share both lower plates are held on VCM (HLk and HL(k+1)) and one switch joins the upper
+plates, so the sharing loop is one share switch and two hold switches, and only one narrow switch
+per share hangs on the upper plates.
+
+Bootstrapped switches
+---------------------
+
+A plate's load is mostly the junctions of its switches, and a switch's junction for a given
+on-resistance is set by its gate drive. At ss, 1.08 V and -40 C a 0.5 um NMOS with its gate at VDD
+and its channel at VCM has about 24 kOhm um, so a 3 kOhm switch would be 8 um wide. With its gate
+lifted by VDD - 0.4 V above the channel it needs about 1.5 um. Every switch that carries a share,
+a reset, the VCM hold of the lower plates, the lower-plate charge of capacitor 1, the gain
+capacitor or the top-plate reset is therefore a bootstrapped NMOS with L = 0.5 um. The comparator-
+node switches and the crossbars only carry the current of C_X and stay small transmission gates,
+sized for equal N and P channel charge at VCM so that their injection cancels.
+
+No gate may be more than VDD from either terminal of its device, also in the first nanoseconds
+after a reset switch closes on a plate at 0.2 or 1.0 V while its other side is at VCM.
+
+.. The circuit details below follow the generated cells.
+
+Switches with one side on VCM (RST, HLk, TOP) take their gate from a rail VB = VDD + VREFN, made
+by ``boost_pump`` from PH1 and PH2. A gate at VB is within VDD of every node from 0.2 to 1.0 V and
+gives VDD - 0.4 V of drive from the VCM side. A bootstrapped switch keeps its gate-source voltage
+whatever the plate voltage, so its channel charge is the same on the A and the B side and lands as
+common mode.
+
+The share switches and the gain-capacitor switches have both sides floating, up to 1.0 V, so
+their boost follows the channel. Each has a small boost capacitor that is charged from VB to VCM
+(VDD - 0.4 V) while the switch is off and is placed between the upper plate of capacitor k + 1
+(which starts every share at VCM) and the gate while it is on.
+
+The boost rail and every boost capacitor start from zero at power-up and after RST_N, and the
+first conversion after power-up must already be right. ``dclevels`` starts from a discharged
+circuit, so its first conversion is that case.
+
+Conversion sequence
+-------------------
+
+Switch controls open at the rising CLK edge and close at PH1, one non-overlap gap later, because
+each control is the AND of a break register on CLK and a make register on PH1. The comparator
+strobes on PH2 in the second half of every cycle, after at least 25 ns of settling.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - Control
+     - Joins
+     - On in cycles
+   * - TRK
+     - sampling bottom plates BP, BN to VIP, VIN
+     - 0 to 5, not in test mode
+   * - TOP
+     - sampling top plates SP, SN and comparator nodes XP, XN to VCM
+     - 0 to 5
+   * - FLP
+     - BP, BN to VCM
+     - 6 to 15, and 0 to 5 in test mode
+   * - CE0
+     - SP to XP, SN to XN
+     - 6
+   * - CSk
+     - UAk to XP, UBk to XN
+     - 6 + k when d_k = 1
+   * - CXk
+     - UAk to XN, UBk to XP
+     - 6 + k when d_k = 0
+   * - XSk
+     - the upper plate under each comparator node in step k - 1 (SP, SN for k = 1) to the lower
+       plate of the same side of capacitor k
+     - 6 + k to 13 when d_(k-1) = d_k (for k = 1, when d_1 = 1)
+   * - XXk
+     - the same upper plates crossed over to the lower plates of capacitor k
+     - 6 + k to 13 when d_(k-1) differs from d_k
+   * - RST
+     - upper plates of capacitors 1 to 8 to VCM
+     - 14, 15
+   * - HLk
+     - lower plates LAk, LBk to VCM
+     - 14 through the last cycle of share k (HL8 with HL7)
+   * - CHG
+     - UA1 to VREFP, UB1 to VREFN
+     - 0
+   * - GPAR
+     - gain-setting capacitors UGA to UA1, UGB to UB1 (their lower plates sit on VCM)
+     - 0 to 2
+   * - SHk
+     - UAk to UA(k+1), UBk to UB(k+1)
+     - SH1 1 and 2, SH2 3 and 4, SH3 5 and 6, SH4 7 and 8, SH5 9 and 10, SH6 11, SH7 12
+   * - PEN
+     - preamp tail on
+     - 4 to 13
+
+The decisions d1 to d8 are taken at the CLK edges that end cycles 6 to 13, and D and EOC update
+at the edge into cycle 14. Every share ends before its giving capacitor is inserted, and no two
+switches on one plate are ever on together (the logic bench checks both). TEST is registered at
+cycle 0 and puts the sampling bottom plates on VCM instead of the input for that conversion, so
+one conversion reads the offset. RST_N puts the sequencer in cycle 13, so the two reset cycles
+clear every reference capacitor before the first conversion, whose cycle 14 flags no code.

@@ -1,0 +1,419 @@
+#!/usr/bin/env python3
+"""Write netlist/dac_sampler.spice and netlist/dac_ladder.spice, the two leaf cells of the series-capacitor DAC."""
+
+from pathlib import Path
+
+NETLIST = Path(__file__).resolve().parent.parent / "netlist"
+
+# starting points; the sizing script sets the final values
+CXTRIM_W = 12.0
+CG_W = 20.0
+
+STEPS = 8
+POLARITIES = ("A", "B")
+UNIT_W = 36.5
+UNITS = 4
+
+# estimated wiring per plate until the array is drawn (fF)
+WIRE_UPPER = 2.0
+WIRE_LOWER = 2.0
+WIRE_PER_GATE = 2.0
+
+# switch sizes (um)
+RESET = dict(w=4.0, l=0.5)
+HOLD = dict(w=4.0, l=0.5)
+HOLD_CHARGE = dict(w=6.0, l=0.5)
+TOP_PLATE = dict(w=3.0, l=0.5)
+SHARE = dict(w=3.0, l=0.5)
+GAIN = dict(w=1.0, l=0.5)
+CHARGE_REFP = dict(w=8.0, l=0.13)
+CHARGE_REFN = dict(w=6.0, l=0.13)
+CROSS = dict(wn=1.0, wp=2.0, l=0.5)
+CNODE = dict(wn=1.0, wp=2.0, l=0.5)
+CE0 = dict(wn=1.0, wp=2.0, l=0.5)
+NODE_RESET = dict(wn=0.5, wp=1.0, l=0.5)
+TRACK = dict(wn=8.0, wp=16.0, l=0.5)
+FLIP = dict(wn=8.0, wp=16.0, l=0.5)
+BOOST_CAP_W = 10.0
+
+# gate capacitance of an on device, overlaps included (fF per um2 of W*L)
+GATE_FF_PER_UM2 = 10.5
+# one 1/2 um inverter per 150 fF keeps each stage near 0.4 ns at slow_cold
+DRIVER_FF_PER_UM = 150.0
+
+
+def fmt(value):
+    return f"{value:g}u"
+
+
+def mim_bottom_expr(w):
+    """Metal5 bottom-plate estimate of one cap_cmim of width w (um), scaled with the kit's cap corner."""
+    return f"{{(7.136e-18*{w}*{w} + 27.53e-18*4*{w})*cap_cpara}}"
+
+
+class Netlist:
+    def __init__(self):
+        self.lines = []
+        self.loads = {}
+        self.devices = 0
+
+    def add(self, text=""):
+        self.lines.append(text)
+
+    def comment(self, text):
+        self.lines.append(f"* {text}")
+
+    def _gate(self, gate, w, l):
+        entry = self.loads.setdefault(gate, [0.0, 0])
+        entry[0] += w * l * GATE_FF_PER_UM2
+        entry[1] += 1
+
+    def nmos(self, name, drain, gate, source, w, l, ng=1):
+        self.add(f"XM{name} {drain} {gate} {source} VSS sg13_lv_nmos w={fmt(w)} l={fmt(l)} ng={ng}")
+        self._gate(gate, w, l)
+        self.devices += 1
+
+    def pmos(self, name, drain, gate, source, w, l, bulk="VDD", ng=1):
+        self.add(f"XM{name} {drain} {gate} {source} {bulk} sg13_lv_pmos w={fmt(w)} l={fmt(l)} ng={ng}")
+        self._gate(gate, w, l)
+        self.devices += 1
+
+    def transmission_gate(self, name, plate, other, control, size):
+        # plate on the drain, the shared inner diffusion of two fingers
+        self.nmos(f"{name}N", plate, f"{control}_H", other, size["wn"], size["l"], ng=2)
+        self.pmos(f"{name}P", plate, f"{control}_L", other, size["wp"], size["l"], ng=2)
+
+    def capacitor(self, name, plus, minus, w):
+        self.add(f"XC{name} {plus} {minus} cap_cmim w={fmt(w)} l={fmt(w)}")
+
+    def inverter(self, name, out, inp, wn, wp, l=0.13, high="VDD", low="VSS", bulk_p=None):
+        self.nmos(f"{name}N", out, inp, low, wn, l)
+        self.pmos(f"{name}P", out, inp, high, wp, l, bulk=bulk_p or high)
+
+
+def logic_driver(net, control, source=None):
+    """Two VDD inverters: CTRL_L on the PMOS gates, CTRL_H on the NMOS gates.
+
+    The devices that open the switches are twice as wide as those that close them, which keeps
+    the break-before-make gap.
+    """
+    low, high = f"{control}_L", f"{control}_H"
+    load_high = net.loads.get(high, [0.0, 0])
+    load_low = net.loads.get(low, [0.0, 0])
+    wire_high = WIRE_PER_GATE * load_high[1]
+    wire_low = WIRE_PER_GATE * load_low[1]
+    wn2 = max(0.5, round((load_high[0] + wire_high) / DRIVER_FF_PER_UM * 2) / 2)
+    input2 = wn2 * 2 * 0.13 * GATE_FF_PER_UM2
+    wn1 = max(0.5, round((load_low[0] + wire_low + input2) / DRIVER_FF_PER_UM * 2) / 2)
+    net.comment(f"{control} driver, {load_low[0] + wire_low + input2:.0f} fF on {low} and "
+                f"{load_high[0] + wire_high:.0f} fF on {high}")
+    net.inverter(f"{control}_D1", low, source or control, max(0.5, wn1 / 2), 2 * wn1)
+    net.inverter(f"{control}_D2", high, low, wn2, wn2)
+    if load_low[1]:
+        net.add(f"Cw_{low} {low} VSS {wire_low:g}f")
+    if load_high[1]:
+        net.add(f"Cw_{high} {high} VSS {wire_high:g}f")
+    net.add()
+
+
+def boosted_driver(net, control, load_ff, count):
+    """Gate line CTRL_V between VREFN (open) and VB (closed) for switches with one side on VCM.
+
+    A cascoded cross-coupled level shifter takes the 0..VDD control into the VREFN..VB domain, so
+    no device sees more than VDD. Its output OB falls through the input NMOS (fast) and rises
+    through the cross-coupled PMOS (slow), so every switch opens sooner than it closes.
+    """
+    n = control
+    wire = WIRE_PER_GATE * count
+    total = load_ff + wire
+    w_open = max(0.5, round(total / DRIVER_FF_PER_UM * 4) / 2)
+    w_close = max(0.5, w_open / 2)
+    net.comment(f"{n} boosted driver, {total:.0f} fF on {n}_V")
+    net.inverter(f"{n}_I1", f"{n}_N", n, 0.5, 1.0)
+    net.inverter(f"{n}_I2", f"{n}_P", f"{n}_N", 0.5, 1.0)
+    level_shifter(net, n)
+    net.inverter(f"{n}_O1", f"{n}_X", f"{n}_OB", 0.5, max(1.0, w_open), low="VREFN", high="VB")
+    net.inverter(f"{n}_O2", f"{n}_V", f"{n}_X", w_open, w_close * 2 if w_close * 2 < w_open else w_close,
+                 low="VREFN", high="VB")
+    net.add(f"Cw_{n}_V {n}_V VSS {wire:g}f")
+    net.add()
+
+
+def level_shifter(net, n):
+    """OB follows the control in the VREFN..VB domain, OA is its complement."""
+    # input pair from VREFN, cascodes at VDD keep the input drains below VDD
+    net.nmos(f"{n}_LIA", f"{n}_SA", f"{n}_P", "VREFN", 1.0, 0.13)
+    net.nmos(f"{n}_LIB", f"{n}_SB", f"{n}_N", "VREFN", 1.0, 0.13)
+    net.nmos(f"{n}_LCA", f"{n}_OA", "VDD", f"{n}_SA", 1.0, 0.13)
+    net.nmos(f"{n}_LCB", f"{n}_OB", "VDD", f"{n}_SB", 1.0, 0.13)
+    # weak cross-coupled pair, the input NMOS must win
+    net.pmos(f"{n}_LPA", f"{n}_OA", f"{n}_OB", "VB", 0.3, 0.5, bulk="VB")
+    net.pmos(f"{n}_LPB", f"{n}_OB", f"{n}_OA", "VB", 0.3, 0.5, bulk="VB")
+    # wiring of the inner nodes, estimate
+    for node in ("SA", "SB"):
+        net.add(f"Cw_{n}_{node} {n}_{node} VSS 0.5f")
+    for node in ("OA", "OB"):
+        net.add(f"Cw_{n}_{node} {n}_{node} VSS 1f")
+
+
+def vcm_switch(net, name, plate, gate, size):
+    net.nmos(name, plate, gate, "VCM", size["w"], size["l"], ng=2)
+
+
+def share_driver(net, control, count):
+    """VDD complement CTRL_N (gate pull-down, boost capacitor reset) and VB-domain CTRL_V (start-up)."""
+    n = control
+    net.comment(f"{n} share driver")
+    net.inverter(f"{n}_I1", f"{n}_N", n, 1.0, 2.0)
+    net.inverter(f"{n}_I2", f"{n}_P", f"{n}_N", 0.5, 1.0)
+    level_shifter(net, n)
+    net.inverter(f"{n}_O1", f"{n}_X", f"{n}_OB", 0.5, 1.0, low="VREFN", high="VB")
+    net.inverter(f"{n}_O2", f"{n}_V", f"{n}_X", 1.0, 0.5, low="VREFN", high="VB")
+    net.add(f"Cw_{n}_N {n}_N VSS {WIRE_PER_GATE * 2 * count:g}f")
+    net.add(f"Cw_{n}_V {n}_V VSS {WIRE_PER_GATE * 2 * count:g}f")
+    net.add()
+
+
+def share_switch(net, name, follow, other, control, size):
+    """Bootstrapped NMOS between FOLLOW and OTHER whose boost rides on FOLLOW.
+
+    While off, the boost capacitor holds VB - VCM (VDD - 0.4 V) with its light terminal N at VCM.
+    While on, N sits on FOLLOW and its heavy terminal P drives the gate. FOLLOW starts each share
+    at VCM, so the gate stays within VDD of both sides.
+    """
+    n = name
+    c = control
+    g, p, z, q, bn = f"{n}_G", f"{n}_P", f"{n}_Z", f"{n}_Q", f"{n}_N"
+    net.nmos(f"{n}", follow, g, other, size["w"], size["l"], ng=2)
+    # N follows the plate, only the boost capacitor's charge flows here
+    net.nmos(f"{n}_F", bn, g, follow, 0.5, 0.5)
+    net.capacitor(f"{n}_B", bn, p, BOOST_CAP_W)
+    net.add(f"Cm_{n}_P {p} VSS {mim_bottom_expr(BOOST_CAP_W)}")
+    # recharge while off, 150 fF over at least one cycle
+    net.pmos(f"{n}_C", p, g, "VB", 0.5, 0.13, bulk=p)
+    # from the VB domain, because a VDD gate leaves it in subthreshold at slow_cold
+    net.nmos(f"{n}_R", bn, f"{c}_X", "VCM", 1.0, 0.13)
+    # gate pull-down, cascoded because the gate rises to VDD above the plate; twice the pass PMOS
+    # because it opens the switch
+    net.nmos(f"{n}_K", g, "VDD", q, 1.0, 0.13)
+    net.nmos(f"{n}_D", q, f"{c}_N", "VREFN", 1.0, 0.13)
+    # pass device and its gate, started by S and then held on N by H; the gate of T is the only
+    # load of U, S and H, so they are minimum devices
+    net.pmos(f"{n}_T", g, z, p, 0.5, 0.13, bulk=p)
+    net.pmos(f"{n}_U", z, f"{c}_V", "VB", 0.3, 0.13, bulk="VB")
+    net.nmos(f"{n}_S", z, f"{c}_V", bn, 0.3, 0.13)
+    net.nmos(f"{n}_H", z, g, bn, 0.3, 0.13)
+    # floating well of the three PMOS, and wiring of the small inner nodes, estimates
+    net.add(f"Cw_{n}_P {p} VSS 3f")
+    net.add(f"Cw_{n}_Z {z} VSS 1f")
+    net.add(f"Cw_{n}_Q {q} VSS 1f")
+
+
+def upper(polarity, k):
+    return f"U{polarity}{k}"
+
+
+def lower(polarity, k):
+    return f"L{polarity}{k}"
+
+
+def header(cell, ports, extra):
+    lines = [
+        f"* Generated by scripts/gen_dac.py, edit the script and run it again",
+        f"* {cell}",
+    ]
+    line = f".subckt {cell}"
+    for port in ports:
+        if len(line) + len(port) + 1 > 100:
+            lines.append(line)
+            line = "+"
+        line += f" {port}"
+    lines.append(line)
+    return lines + extra
+
+
+def parasitics(net, plate_upper, plate_lower, comment=True):
+    net.add(f"Cm_{plate_lower} {plate_lower} VSS {{mim_bottom}}")
+    net.add(f"Cw_{plate_lower} {plate_lower} VSS {WIRE_LOWER:g}f")
+    net.add(f"Cw_{plate_upper} {plate_upper} VSS {WIRE_UPPER:g}f")
+
+
+MIM_NOTE = [
+    "* Metal5 bottom plate of four units, 7.136 aF/um2 and 27.53 aF/um, scaled with the cap corner",
+    "* like the MIM itself. An estimate until the array is drawn.",
+    f".param mim_bottom={{{UNITS}*(7.136e-18*{UNIT_W}*{UNIT_W} + 27.53e-18*4*{UNIT_W})*cap_cpara}}",
+]
+
+
+def build_ladder():
+    net = Netlist()
+    other = {"A": "B", "B": "A"}
+
+    net.comment("reference capacitors, four 2 pF units each, upper plate on TopMetal1")
+    for polarity in POLARITIES:
+        for k in range(1, STEPS + 1):
+            for unit in range(1, UNITS + 1):
+                net.capacitor(f"{polarity}{k}_{unit}", upper(polarity, k), lower(polarity, k), UNIT_W)
+    net.add()
+
+    net.comment("gain-setting capacitors, bottom plate on VCM")
+    net.add("XCGA UGA VCM cap_cmim w={cg_w} l={cg_w}")
+    net.add("XCGB UGB VCM cap_cmim w={cg_w} l={cg_w}")
+    net.add()
+
+    net.comment("plate loads, MIM bottom plate and estimated wiring")
+    for polarity in POLARITIES:
+        for k in range(1, STEPS + 1):
+            parasitics(net, upper(polarity, k), lower(polarity, k))
+    net.add(f"Cw_UGA UGA VSS {WIRE_UPPER:g}f")
+    net.add(f"Cw_UGB UGB VSS {WIRE_UPPER:g}f")
+    net.add()
+
+    net.comment("reference charge of capacitor 1, upper plates only; HL1 holds the lower plates.")
+    net.comment("8/6 um at L = 0.13 um with a full gate drive from the reference side, a few hundred")
+    net.comment("Ohm in series with HL1 for 8.4 pF in cycle 0")
+    net.pmos("CHG_UA1", "UA1", "CHG_L", "VREFP", CHARGE_REFP["w"], CHARGE_REFP["l"], ng=2)
+    net.nmos("CHG_UB1", "UB1", "CHG_H", "VREFN", CHARGE_REFN["w"], CHARGE_REFN["l"], ng=2)
+    net.add()
+
+    net.comment("upper-plate reset to VCM, gain capacitors included. 2 um keeps the reset under 3 kOhm")
+    net.comment("at slow_cold over 0.2 to 1.0 V, 4 time constants in the two reset cycles")
+    reset_load = 0.0
+    for polarity in POLARITIES:
+        for k in range(1, STEPS + 1):
+            vcm_switch(net, f"RST_{upper(polarity, k)}", upper(polarity, k), "RST_V", RESET)
+        vcm_switch(net, f"RST_UG{polarity}", f"UG{polarity}", "RST_V", RESET)
+    net.add()
+
+    net.comment("lower-plate hold on VCM, 2 um like the reset. HL1 is 6 um because it also carries the")
+    net.comment("reference charge of capacitor 1 in cycle 0.")
+    for k in range(1, STEPS + 1):
+        size = HOLD_CHARGE if k == 1 else HOLD
+        for polarity in POLARITIES:
+            vcm_switch(net, f"HL{k}_{polarity}", lower(polarity, k), f"HL{k}_V", size)
+    net.add()
+
+    net.comment("gain capacitor in parallel with capacitor 1, boost on the gain capacitor side, which is")
+    net.comment("reset with the upper plates. 1 um, C_G is under 1 pF")
+    for polarity in POLARITIES:
+        share_switch(net, f"GPAR_{polarity}", f"UG{polarity}", upper(polarity, 1), "GPAR", GAIN)
+    net.add()
+
+    net.comment("sharing k to k+1, boost on plate k+1, which starts each share at VCM. 2 um for a")
+    net.comment("12 ns time constant on two 8 pF capacitors at slow_cold")
+    for k in range(1, STEPS):
+        for polarity in POLARITIES:
+            share_switch(net, f"SH{k}_{polarity}", upper(polarity, k + 1), upper(polarity, k), f"SH{k}", SHARE)
+    net.add()
+
+    net.comment("lower-plate crossbars, 1/2 um: they carry only C_X current, and two of them load each")
+    net.comment("lower plate and each upper plate")
+    for k in range(1, STEPS):
+        for polarity in POLARITIES:
+            giver = ("SP" if polarity == "A" else "SN") if k == 1 else upper(polarity, k - 1)
+            net.transmission_gate(f"XS{k}_{polarity}", lower(polarity, k), giver, f"XS{k}", CROSS)
+            net.transmission_gate(f"XX{k}_{polarity}", lower(other[polarity], k), giver, f"XX{k}", CROSS)
+    net.add()
+
+    net.comment("drivers")
+    net.add()
+    logic_driver(net, "CHG")
+    for control in [f"XS{k}" for k in range(1, STEPS)] + [f"XX{k}" for k in range(1, STEPS)]:
+        logic_driver(net, control)
+    for control in ["RST"] + [f"HL{k}" for k in range(1, STEPS + 1)]:
+        load = net.loads.get(f"{control}_V", [0.0, 0])
+        boosted_driver(net, control, load[0], load[1])
+    share_driver(net, "GPAR", 2)
+    for k in range(1, STEPS):
+        share_driver(net, f"SH{k}", 2)
+
+    ports = ["VDD", "VSS", "VB", "VCM", "VREFP", "VREFN", "SP", "SN"]
+    ports += [upper(p, k) for p in POLARITIES for k in range(1, STEPS)]
+    ports += ["RST"] + [f"HL{k}" for k in range(1, STEPS + 1)] + ["CHG", "GPAR"]
+    ports += [f"SH{k}" for k in range(1, STEPS)]
+    ports += [f"XS{k}" for k in range(1, STEPS)] + [f"XX{k}" for k in range(1, STEPS)]
+    extra = [
+        f".param cg_w={CG_W:g}u",
+    ] + MIM_NOTE + [""]
+    return header("dac_ladder", ports, extra) + net.lines + [".ends dac_ladder"], net.devices
+
+
+def build_sampler():
+    net = Netlist()
+
+    net.comment("sampling capacitors, four 2 pF units each, top plate SP/SN on TopMetal1")
+    for side, top, bottom in (("P", "SP", "BP"), ("N", "SN", "BN")):
+        for unit in range(1, UNITS + 1):
+            net.capacitor(f"S{side}{unit}", top, bottom, UNIT_W)
+    net.add()
+
+    net.comment("plate loads, MIM bottom plate and estimated wiring")
+    parasitics(net, "SP", "BP")
+    parasitics(net, "SN", "BN")
+    net.add()
+
+    net.comment("C_X trim, MIM so that C_X follows the array over the cap corners")
+    net.add("XCXP XP VSS cap_cmim w={cxtrim_w} l={cxtrim_w}")
+    net.add("XCXN XN VSS cap_cmim w={cxtrim_w} l={cxtrim_w}")
+    net.add()
+
+    net.comment("track, 8/16 um so that 1 kOhm of source and the two switches settle 8 pF to 0.1 % in")
+    net.comment("the track cycles at slow_cold. The bottom plates are driven whenever the top plates")
+    net.comment("float, so their junctions never enter a conversion.")
+    net.transmission_gate("TRK_P", "BP", "VIP", "TRK", TRACK)
+    net.transmission_gate("TRK_N", "BN", "VIN", "TRK", TRACK)
+    net.add()
+    net.comment("bottom-plate flip, also the track path in test mode")
+    net.transmission_gate("FLP_P", "BP", "VCM", "FLP", FLIP)
+    net.transmission_gate("FLP_N", "BN", "VCM", "FLP", FLIP)
+    net.add()
+
+    net.comment("top-plate reset, bootstrapped, 3 um in series with the track switch; it opens first and")
+    net.comment("sets the sampling instant")
+    vcm_switch(net, "TOP_P", "SP", "TOP_V", TOP_PLATE)
+    vcm_switch(net, "TOP_N", "SN", "TOP_V", TOP_PLATE)
+    net.comment("comparator-node reset, only C_X to settle")
+    net.transmission_gate("TOP_XP", "XP", "VCM", "TOP", NODE_RESET)
+    net.transmission_gate("TOP_XN", "XN", "VCM", "TOP", NODE_RESET)
+    net.add()
+
+    net.comment("sampled input onto the comparator nodes in cycle 6, sized like the bank")
+    net.transmission_gate("CE0_P", "SP", "XP", "CE0", CE0)
+    net.transmission_gate("CE0_N", "SN", "XN", "CE0", CE0)
+    net.add()
+
+    net.comment("comparator-node bank, two switches per upper plate, 1/2 um because fourteen of them")
+    net.comment("load each comparator node")
+    for k in range(1, STEPS):
+        net.transmission_gate(f"CS{k}_A", upper("A", k), "XP", f"CS{k}", CNODE)
+        net.transmission_gate(f"CS{k}_B", upper("B", k), "XN", f"CS{k}", CNODE)
+        net.transmission_gate(f"CX{k}_A", upper("A", k), "XN", f"CX{k}", CNODE)
+        net.transmission_gate(f"CX{k}_B", upper("B", k), "XP", f"CX{k}", CNODE)
+    net.add()
+
+    net.comment("drivers")
+    net.add()
+    load = net.loads.get("TOP_V", [0.0, 0])
+    boosted_driver(net, "TOP", load[0], load[1])
+    logic_driver(net, "TOP")
+    net.comment("TRK driver, two slow stages first so that the input opens after the top plate")
+    net.inverter("TRK_S1", "TRK_1", "TRK", 0.5, 1.0, l=1.0)
+    net.inverter("TRK_S2", "TRK_2", "TRK_1", 0.5, 1.0, l=1.0)
+    net.inverter("TRK_S3", "TRK_3", "TRK_2", 0.5, 1.0, l=1.0)
+    net.inverter("TRK_S4", "TRK_4", "TRK_3", 0.5, 1.0, l=1.0)
+    logic_driver(net, "TRK", source="TRK_4")
+    for control in ["FLP", "CE0"] + [f"CS{k}" for k in range(1, STEPS)] + [f"CX{k}" for k in range(1, STEPS)]:
+        logic_driver(net, control)
+
+    ports = ["VDD", "VSS", "VB", "VREFN", "VIP", "VIN", "VCM", "XP", "XN", "SP", "SN"]
+    ports += [upper(p, k) for p in POLARITIES for k in range(1, STEPS)]
+    ports += ["TRK", "FLP", "TOP", "CE0"] + [f"CS{k}" for k in range(1, STEPS)] + [f"CX{k}" for k in range(1, STEPS)]
+    extra = [f".param cxtrim_w={CXTRIM_W:g}u"] + MIM_NOTE + [""]
+    return header("dac_sampler", ports, extra) + net.lines + [".ends dac_sampler"], net.devices
+
+
+if __name__ == "__main__":
+    for name, build in (("dac_sampler", build_sampler), ("dac_ladder", build_ladder)):
+        lines, devices = build()
+        (NETLIST / f"{name}.spice").write_text("\n".join(lines) + "\n")
+        print(f"{name}: {devices} transistors")

@@ -1,0 +1,20 @@
+* Cells for the oxide device listing tests
+.subckt boosted_pair VDD VSS VB IN PLATE
+XMUP OUT IN VB VB sg13_lv_pmos w=1u l=0.13u ng=1
+XMDN OUT IN
++ VSS VSS sg13_lv_nmos w = 0.5u l=0.13u ng=1
+XMSW PLATE OUT VCMX 0 sg13_lv_nmos w=2u l=0.5u ng=2
+XCB OUT VSS cap_cmim w=10u l=10u
+XCK OUT KICK cap_cmim w=10u l=10u
+XMK KICK IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+Cw OUT VSS 2f
+.ends boosted_pair
+
+.subckt outer VDD VSS VB A B
+Xinner VDD VSS VB A B boosted_pair
+XMTOP B A VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+.ends outer
+
+.subckt plain_logic A Y
+R1 A Y 1k
+.ends plain_logic

@@ -1,0 +1,10 @@
+oxide listing test deck
+Vdd vdd 0 1.2
+Vss vss 0 0
+Xfirst vdd vss vb ctl plate1 boosted_pair
+Xsecond vdd 0 vb ctl2 plate2 outer
+Xlogic ctl ctl2 plain_logic
+.control
+* an X line in .control is not an instance
+.endc
+.end
