@@ -7,10 +7,10 @@ DAC plate events over one conversion and the reset after it, with the co-simulat
 * comparator nodes as in the converter.
 .include netlist/sar_logic_cosim.spice
 
-* With XSPICE devices in the circuit ngspice tightens trtol from 7 to 1, which more than doubles
-* the time points. At 3 every figure of this bench moved by under 0.3 % at tt, for 35 % less CPU
-* time, while 7 stopped on a time step too small at the first insertion.
-.option xtrtol=3
+* With XSPICE devices in the circuit ngspice tightens trtol from 7 to 1. At 2 every figure of this
+* bench moved by under 1 % at fast_hot, for 25 % less CPU time. At 3 the fast_hot run stopped on a
+* time step too small, and so did 7 at tt.
+.option xtrtol=2
 
 * supplies and references, from zero with the supply ramping up
 Vdd vdd 0 pwl(0 0 10n {vdd})
@@ -24,22 +24,23 @@ Rrefn refn_src vrefn 5
 
 * Clock at 16 MHz. The high phase of cycle 13 is one period longer, so the comparator nodes reach
 * their settled value before the late strobe, while the strobe time of a regular cycle is known
-* from cycle 12. Conversion 1 starts at 197.5 ns, and the stretch moves cycle 14 to 1135 ns.
+* from cycle 12. Conversion 1 starts at 697.5 ns, and the stretch moves cycle 14 to 1635 ns.
 .param stretch=62.5n
-Vclk_a clk_a 0 pulse(0 {vdd} 10n 0.2n 0.2n 31.05n 62.5n 16)
-Vclk_b clk_b clk_a pulse(0 {vdd} 1010n 0.2n 0.2n {31.05n+stretch} 1 1)
-Vclk_c clk_src clk_b pulse(0 {vdd} {1072.5n+stretch} 0.2n 0.2n 31.05n 62.5n)
+Vclk_a clk_a 0 pulse(0 {vdd} 10n 0.2n 0.2n 31.05n 62.5n 24)
+Vclk_b clk_b clk_a pulse(0 {vdd} 1510n 0.2n 0.2n {31.05n+stretch} 1 1)
+Vclk_c clk_src clk_b pulse(0 {vdd} {1572.5n+stretch} 0.2n 0.2n 31.05n 62.5n)
 Rclk clk_src clk 50
 
-* reset released before the edge at 72.5 ns, which enters cycle 14
-Vrst rst_src 0 pwl(0 0 40n 0 40.2n {vdd})
+* RST_N stays low for eight cycles after power-up while the boost rail charges, and is released
+* before the edge at 572.5 ns, which enters cycle 14
+Vrst rst_src 0 pwl(0 0 540n 0 540.2n {vdd})
 Rrst rst_src rst_n 50
 Vtest test_src 0 0
 Rtest test_src test 50
 
 * d_k is set in the middle of cycle 5+k and taken at the clock edge that ends it
-Vdec dec_src 0 pwl(0 0 603.75n 0 603.95n {vdd} 666.25n {vdd} 666.45n 0 791.25n 0 791.45n {vdd}
-+ 916.25n {vdd} 916.45n 0 978.75n 0 978.95n {vdd} 1041.25n {vdd} 1041.45n 0)
+Vdec dec_src 0 pwl(0 0 1103.75n 0 1103.95n {vdd} 1166.25n {vdd} 1166.45n 0 1291.25n 0 1291.45n {vdd}
++ 1416.25n {vdd} 1416.45n 0 1478.75n 0 1478.95n {vdd} 1541.25n {vdd} 1541.45n 0)
 Rdec dec_src dec 1k
 Cdec dec 0 5f
 
@@ -78,7 +79,7 @@ Cw_ph2 ph2 0 10f
 * the gate voltage at 100 nA * W/L.
 Vprobe_s probe_s 0 {vcm}
 Vprobe_d probe_d 0 {vcm+50m}
-Vprobe_g probe_g 0 pwl(0 {vcm} 1280n {vcm+1.0})
+Vprobe_g probe_g 0 pwl(0 {vcm} 1845n {vcm+1.0})
 Xprobe probe_d probe_g probe_s 0 sg13_lv_nmos w=3u l=0.5u ng=2
 
 .control
@@ -102,12 +103,12 @@ save vdd vss vcm vb vrefn clk ph1 ph2 xp xn vprobe_d#branch probe_g probe_s
 save ua1 ua2 ua3 ua4 ua5 ua6 ua7 xladder.ua8 ub1 ub2 ub3 ub4 ub5 ub6 ub7 xladder.ub8
 save xladder.la1 xladder.la2 xladder.la3 xladder.la4 xladder.la5 xladder.la6 xladder.la7 xladder.la8
 save xladder.lb1 xladder.lb2 xladder.lb3 xladder.lb4 xladder.lb5 xladder.lb6 xladder.lb7 xladder.lb8
-save sp sn xsampler.top_v xsampler.trk_h xsampler.trk_l
+save sp sn xsampler.top_v xsampler.trk_h xsampler.trk_l top rst chg hl1 hl2 hl3 hl4 hl5 hl6 hl7 hl8
 
 * A failed transient leaves no time vector, so finished keeps the value set here.
 let finished = 0
-tran 50p 1280n 0 1n uic
-let finished = time[length(time) - 1] ge 1279n
+tran 50p 1845n 0 1n uic
+let finished = time[length(time) - 1] ge 1844n
 if finished eq 0
   echo "events: the transient did not finish"
   quit 1
@@ -117,14 +118,14 @@ let lsb = 6.25m
 let half = v(vdd)[length(time) - 1]/2
 let failed = 0
 
-* Clock edges of cycles 0 to 15 of the conversion and cycle 0 of the next (rises 4 to 20), and
-* the PH1 edge after each. A measure that finds no edge keeps its old value, so each one starts
+* Clock edges of cycles 0 to 15 of the conversion and cycles 0 and 1 of the next (rises 12 to 29),
+* and the PH1 edge after each. A measure that finds no edge keeps its old value, so each one starts
 * from -1 and is checked.
-let t_clk = vector(17)
-let t_ph1 = vector(17)
+let t_clk = vector(18)
+let t_ph1 = vector(18)
 let c = 0
-repeat 17
-  let rise = c + 4
+repeat 18
+  let rise = c + 12
   let edge = -1
   meas tran edge when v(clk)=half rise=$&rise
   let t_clk[c] = edge
@@ -141,6 +142,32 @@ end
 if failed
   quit 1
 end
+
+* Direction of every DAC step: inserting capacitor k with d_k = 1 puts the A capacitor under XP and
+* must lower XN - XP, with d_k = 0 it must raise it. Read 31 ns into cycles 6 to 13, before each
+* strobe.
+compose decision values 1 0 0 1 1 0 1
+let xdiff = v(xn) - v(xp)
+let step_sign_errors = 0
+let x_before = 0
+let c = 6
+while c le 13
+  let t_read = t_clk[c] + 31n
+  let x_now = -10
+  meas tran x_now find xdiff at=$&t_read
+  if x_now lt -5
+    echo "events: no comparator input in cycle $&c"
+    quit 1
+  end
+  if c ge 7
+    let expected = 1 - 2*decision[c - 7]
+    let step = x_now - x_before
+    let step_sign_errors = step_sign_errors + ((step * expected) le 0)
+  end
+  let x_before = x_now
+  let c = c + 1
+end
+echo "step_sign_errors = $&step_sign_errors"
 
 * gate rail at the start of the conversion and at the end of the run, for reference
 let vb_start = -1
@@ -229,6 +256,7 @@ let x_settled_mv = x_settled/1m
 * Oxide: largest |Vgs| and |Vgd| over the whole run, power-up included, of every device on the
 * boost domain, and for reference of every device of the three blocks. A node missing from the
 * saved data leaves the peak at -1 and fails the bench.
+echo "Devices with a gate more than the supply plus 50 mV from their drain or source"
 let oxide_max_v = 0
 let oxide_time = 0
 set oxide_device = none
@@ -259,6 +287,14 @@ repeat $oxide_count
     set oxide_device = $oxide_names[$&n]
     let oxide_time = vecmax(time*(stress ge peak))
   end
+  if peak gt 2*half + 50m
+    let over_ns = vecmax(time*(stress ge peak))/1n
+    if $boost eq 1
+      echo "  $oxide_names[$&n], boost domain: $&peak V at $&over_ns ns"
+    else
+      echo "  $oxide_names[$&n]: $&peak V at $&over_ns ns"
+    end
+  end
   let n = n + 1
 end
 let oxide_time_ns = oxide_time/1n
@@ -276,14 +312,11 @@ let point = vector(length(time))
 * PH1 edge they are read just before the next CLK edge, once the closed switches have acted.
 * Rows hold 32 plates and SP, SN: upper A, upper B, lower A, lower B, each for capacitors 1 to 8.
 let reading = vector(34)
-let readings = vector(33*34)
-let read_times = vector(33)
-let event = 0
 let c = 0
-repeat 17
+repeat 18
   let kind = 0
   repeat 2
-    if c lt 16 or kind eq 0
+    if c lt 17 or kind eq 0
       if kind eq 0
         let t_read = t_ph1[c] - 0.3n
       else
@@ -297,10 +330,8 @@ repeat 17
         set plate = $plates[$&p]
         let trace = v($plate)
         let reading[p - 1] = trace[i] + share*(trace[i + 1] - trace[i]) - vcm_now
-        let readings[event*34 + p - 1] = reading[p - 1]
         let p = p + 1
       end
-      let read_times[event] = t_read
       let mv = floor(reading/0.1m + 0.5)/10
       let upper_a = mv[0,7]
       let upper_b = mv[8,15]
@@ -311,7 +342,7 @@ repeat 17
       let top = mv[32,33]
       let top_ab = mv[32] - mv[33]
       let t_ns = floor(t_read/10p + 0.5)/100
-      let cycle = c - 16*(c eq 16)
+      let cycle = c - 16*(c ge 16)
       if kind eq 0
         echo "cycle $&cycle after CLK, read at $&t_ns ns, plate - VCM in mV"
       else
@@ -324,34 +355,67 @@ repeat 17
       echo "  lower B      $&lower_b"
       echo "  lower A - B  $&lower_ab"
       echo "  SP SN, SP - SN  $&top $&top_ab"
-      let event = event + 1
     end
     let kind = kind + 1
   end
   let c = c + 1
 end
 
-* Event k = 2*cycle after CLK, 2*cycle + 1 after PH1; cycle 0 of the next conversion is event 32.
-* Plate indices as in the rows: 0-7 upper A, 8-15 upper B, 16-23 lower A, 24-31 lower B, 32-33 SP SN.
-* Residue after reset: upper plates just after RST opens (entering cycle 0, after power-up and after
-* the conversion), lower plate k just after HLk opens (entering cycles 3 5 7 9 11 12 13 13), and
-* the sampling capacitors' top plates at the sampling instant, as read above.
+* Residue after reset, read just before the PH1 edge that follows the opening of each reset or hold
+* switch, from the fall of its control: upper plates at both openings of RST (after power-up and
+* after the conversion), lower plates of capacitor k at the opening of HLk, and the sampling
+* capacitors' top plates at the sampling instant, as read above. An upper plate whose reference
+* charge is still on when RST opens (capacitor 1 with CHG) has no reset of its own and is left out.
+* Plate indices: 0-7 upper A, 8-15 upper B, 16-23 lower A, 24-31 lower B, capacitors 1 to 8.
+set openings = ( rst rst hl1 hl2 hl3 hl4 hl5 hl6 hl7 hl8 )
+compose fall_number values 1 2 1 1 1 1 1 1 1 1
 let plate_reset_v = 0
 let injection_v = 0
-let p = 0
-repeat 8
-  let plate_reset_v = max(plate_reset_v, max(abs(readings[p]), abs(readings[8 + p])))
-  let plate_reset_v = max(plate_reset_v, max(abs(readings[32*34 + p]), abs(readings[32*34 + 8 + p])))
-  let p = p + 1
-end
-compose hold_opens values 3 5 7 9 11 12 13 13
-let k = 0
-repeat 8
-  let e = 2*hold_opens[k]
-  let la = readings[e*34 + 16 + k]
-  let lb = readings[e*34 + 24 + k]
-  let plate_reset_v = max(plate_reset_v, max(abs(la), abs(lb)))
-  let injection_v = max(injection_v, abs(la - lb))
+let k = 1
+repeat 10
+  set control = $openings[$&k]
+  let fall = fall_number[k - 1]
+  let t_fall = -1
+  let t_next = -1
+  meas tran t_fall when v($control)=half fall=$&fall
+  meas tran t_next when v(ph1)=half rise=1 td=$&t_fall
+  if t_fall lt 0 or t_next le t_fall
+    echo "events: $control does not open"
+    quit 1
+  end
+  let t_read = t_next - 0.3n
+  let i = vecmax(point*(time le t_read))
+  let share = (t_read - time[i])/(time[i + 1] - time[i])
+  let vcm_now = v(vcm)[i] + share*(v(vcm)[i + 1] - v(vcm)[i])
+  let before = vecmax(point*(time le t_fall - 1n))
+  let charging = v(chg)[before] gt half
+  if k le 2
+    let first = 0
+    let count = 8
+  else
+    let first = 16 + k - 3
+    let count = 1
+  end
+  let step = 0
+  repeat 8
+    if step lt count
+      let a = first + step + 1
+      set plate_a = $plates[$&a]
+      let b = a + 8
+      set plate_b = $plates[$&b]
+      let trace_a = v($plate_a)
+      let trace_b = v($plate_b)
+      let va = trace_a[i] + share*(trace_a[i + 1] - trace_a[i]) - vcm_now
+      let vb_ = trace_b[i] + share*(trace_b[i + 1] - trace_b[i]) - vcm_now
+      if k gt 2 or step gt 0 or charging eq 0
+        let plate_reset_v = max(plate_reset_v, max(abs(va), abs(vb_)))
+      end
+      if k gt 2
+        let injection_v = max(injection_v, abs(va - vb_))
+      end
+    end
+    let step = step + 1
+  end
   let k = k + 1
 end
 let plate_reset_v = max(plate_reset_v, top_reset_v)

@@ -1,10 +1,6 @@
-#!/usr/bin/env python3
-"""Mid-scale step error of the dclevels run, from the comparator input at each strobe."""
+"""Mid-scale step error of a conversion, from the comparator input at each strobe."""
 
-import os
 import re
-import sys
-from pathlib import Path
 
 STEPS = 7
 STROBE = re.compile(r"^strobe_(\d+)_(\d+) = (\S+)$")
@@ -40,20 +36,3 @@ def mid_step_error(strobes):
     if not total > 0:
         raise ValueError("the comparator input never moved")
     return 128 * (steps[0] - rest) / total
-
-
-def main():
-    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
-    conversion = int(sys.argv[1]) if len(sys.argv) > 1 else 8
-    try:
-        strobes = read_strobes(log.read_text(), conversion)
-        error = mid_step_error(strobes)
-    except (OSError, ValueError) as problem:
-        print(f"midstep: {problem}", file=sys.stderr)
-        return 1
-    print(f"mid_step_error_lsb = {error:.4f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -7,6 +7,10 @@ Vvcm vcm_src 0 {vcm}
 Rvcm vcm_src vcm 5
 Vrefn refn_src 0 {vrefn}
 Rrefn refn_src vrefn 5
+* Bench decoupling on the references. Without it the strobe edge stopped the run on a time step
+* too small at VCM.
+Cvcm vcm 0 100p
+Crefn vrefn 0 100p
 
 * clock rises at 5 ns and 67.5 ns; the second cycle is the decision cycle
 Vclk clk_src 0 pulse(0 {vdd} 5n 0.2n 0.2n 31.05n 62.5n)
@@ -56,7 +60,7 @@ save v(dec) v(xp) v(xn)
 let low = -0.02
 let high = 0.02
 let trial = 0
-repeat 12
+repeat 10
   let middle = (low + high) / 2
   alterparam vdiff = $&middle
   reset

@@ -6,10 +6,11 @@ an ngspice script that sets the nodes to save and, per device, its name, drain, 
 so that the oxide check covers every device of the listed blocks without naming any by hand.
 The script writes its output file itself, because ngspice's shell command keeps a redirection.
 
-Each device is also flagged when it belongs to the boost domain. That domain grows from the boost
-rail through PMOS devices whose source or well sits in it (their drain and source join it) and
-through MIM capacitors (the other plate joins it), and never takes in a supply. A device with any
-terminal in the domain is flagged, and so is every device of an instance given as a boost block.
+Each device is also flagged when it belongs to the boost domain. That domain starts at the boost
+rail and at every PMOS well that sits on no supply (a bootstrapped node), grows through PMOS
+devices whose source or well sits in it (their drain and source join it) and through MIM
+capacitors (the other plate joins it), and never takes in a supply. A device with any terminal in
+the domain is flagged, and so is every device of an instance given as a boost block.
 
     python3 oxide_devices.py DECK CELLS_FILE OUTPUT RAIL SUPPLIES BOOST_BLOCKS INSTANCE...
 
@@ -143,8 +144,10 @@ def flatten(subckts, path, cell, mapping, devices, capacitors):
 
 
 def boost_domain(devices, capacitors, rail, supplies):
-    """Nodes that the boost rail can lift above the supply."""
-    domain = {rail}
+    """Nodes that the boost rail or a bootstrap capacitor can lift above the supply."""
+    # A PMOS in a well of its own, off every supply, marks a bootstrapped node.
+    domain = {rail} | {device.bulk for device in devices
+                       if device.pmos and device.bulk not in set(supplies) | {"0"}}
     grown = True
     while grown:
         grown = False
@@ -187,9 +190,10 @@ def devices_under(deck_text, cells_text, instance_names, rail="vb", supplies=(),
     for block in boost_blocks:
         if block.lower() not in [name.lower() for name in instance_names]:
             raise NetlistError(f"boost block {block} is not among the instances")
-    domain = boost_domain(devices, capacitors, rail.lower(), [supply.lower() for supply in supplies])
-    if domain == {rail.lower()}:
+    rail = rail.lower()
+    if not any(rail in (device.drain, device.source, device.bulk) for device in devices):
         raise NetlistError(f"nothing hangs on the boost rail {rail}")
+    domain = boost_domain(devices, capacitors, rail, [supply.lower() for supply in supplies])
     for device in devices:
         device.boost = device.name in whole or bool(
             {device.drain, device.gate, device.source, device.bulk} & domain)

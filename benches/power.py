@@ -30,7 +30,7 @@ def combine(analog, logic):
 
 
 def main():
-    texts, problems = subruns.run_all({name: deck for name, (deck, _) in RUNS.items()})
+    texts, problems = subruns.run_all({name: subruns.read_deck(deck) for name, (deck, _) in RUNS.items()})
     results = {}
     for name, (_, names) in RUNS.items():
         try:

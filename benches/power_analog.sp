@@ -1,4 +1,8 @@
 * power, analog part: whole converter with the co-simulated sequencer, one conversion after a settling one
+
+* With XSPICE devices in the circuit ngspice tightens trtol from 7 to 1; 2 saves a quarter of
+* the CPU time and moved the figures of the events bench by under 1 %.
+.option xtrtol=2
 .include netlist/sar_adc.spice
 .include netlist/sar_logic_cosim.spice
 
@@ -16,7 +20,8 @@ Rrefn refn_src vrefn 5
 * clock, reset and test
 Vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 31.05n 62.5n)
 Rclk clk_src clk 50
-Vrst rst_src 0 pwl(0 0 40n 0 40.2n {vdd})
+* RST_N stays low for eight cycles after power-up while the boost rail charges.
+Vrst rst_src 0 pwl(0 0 540n 0 540.2n {vdd})
 Rrst rst_src rst_n 50
 Rtest test 0 1k
 
@@ -42,22 +47,22 @@ Ceoc eoc 0 10f
 
 .control
 save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(eoc) v(vdd) i(vdd)
-tran 0.2n 2.2u 0 2n uic
+tran 0.2n 2.63u 0 2n uic
 
 * The sequencer's outputs come from ideal bridges, so this supply carries the analog blocks alone.
-* The window is the 16 cycles from cycle 14 of the settling conversion (1072.5 ns) to cycle 14 of the
-* measured one, the same window that the kit-cell run measures after its reset.
-meas tran isupply avg i(vdd) from=1072.5n to=2072.5n
+* The window is the 16 cycles from cycle 14 of the settling conversion (1572.5 ns) to cycle 14 of the
+* measured one, the same part of a conversion that the kit-cell run measures after its reset.
+meas tran isupply avg i(vdd) from=1572.5n to=2572.5n
 meas tran vsupply find v(vdd) at=150n
 let vth = vsupply / 2
 let code = 0
 let weight = 1
 foreach bit d0 d1 d2 d3 d4 d5 d6 d7
-  meas tran bitv find v($bit) at=2112.5n
+  meas tran bitv find v($bit) at=2612.5n
   let code = code + weight * (bitv gt vth)
   let weight = 2 * weight
 end
-meas tran eocv find v(eoc) at=2112.5n
+meas tran eocv find v(eoc) at=2612.5n
 let code_error = abs(code - 100)
 if eocv lt vth
   let code_error = 255

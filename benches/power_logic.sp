@@ -1,4 +1,8 @@
 * power, sequencer part: the kit-cell sequencer alone on the decisions of code 100
+
+* The kit-cell sequencer is plain logic, and reltol 1e-3 moved the least break-to-make time by
+* 0.2 ns at tt for half the CPU time of 1e-4.
+.option reltol=1e-3
 .include build/sar_logic/sar_logic_cells.spice
 
 * supplies

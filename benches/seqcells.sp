@@ -1,4 +1,8 @@
 * seqcells: sequencer as kit standard cells clocked by the phase generator, break-before-make over two conversions
+
+* The kit-cell sequencer is plain logic, and reltol 1e-3 moved the least break-to-make time by
+* 0.2 ns at tt for half the CPU time of 1e-4.
+.option reltol=1e-3
 .include build/sar_logic/sar_logic_cells.spice
 
 * supply, clock, reset and test
@@ -76,7 +80,7 @@ compose first_pattern values 1 1 0 1 1 0 0 1 0
 compose second_pattern values 1 0 1 0 0 1 1 0 1
 compose share_first values 1 3 5 7 9 11 12
 compose share_last values 2 4 6 8 10 11 12
-compose hold_last values 2 4 6 8 10 11 12 12
+compose hold_last values 6 7 8 9 10 11 12 12
 
 let expect = vector(51) * 0
 let expect_before = expect
@@ -106,9 +110,9 @@ while edge le 33
   let expect[1] = cycle ge 6
   let expect[2] = cycle le 5
   let expect[3] = cycle eq 6
-  let expect[18] = cycle ge 14
-  let expect[27] = cycle eq 0
-  let expect[28] = cycle le 2
+  let expect[18] = (cycle ge 14) | (cycle eq 0)
+  let expect[27] = (cycle ge 14) | (cycle eq 0)
+  let expect[28] = (cycle ge 14) | (cycle le 2)
   let expect[50] = (cycle ge 4) & (cycle le 13)
   let k = 1
   while k le 8

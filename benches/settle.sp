@@ -1,15 +1,14 @@
 DAC ladder reset, reference charge and sharing at the cycle timing
 
-* The run starts two cycles before cycle 14 of a finished conversion, so that the boost pump has
-* run for two cycles, and ends after cycle 12 of the next conversion. Every control falls on a
+* The run starts eight cycles before cycle 14 of a finished conversion, the reset time that the
+* boost rail needs after power-up, and ends after cycle 12 of the next conversion. Every control falls on a
 * clock edge and rises 2.5 ns after one, the PH1 delay, so each change is break-before-make.
 .param period=62.5n gap=2.5n edge=100p
 
 * The floating plates and the level-shifter latches leave the operating point without a solution
 * otherwise. 10 GOhm moves an 8 pF plate by under 0.1 mV in a microsecond.
 .option rshunt=1e10
-.param t14={2*period}
-.param t0={4*period}
+.param t14={8*period}
 
 Vsupply VDD 0 {vdd}
 Vcm VCM 0 {vcm}
@@ -44,9 +43,9 @@ Cl_ub6 UB6 0 4f
 Cl_ub7 UB7 0 4f
 
 * controls through 1 kOhm, on from a gap after the start of the first cycle to the end of the last
-VRST rst_s 0 PWL(0 0 {t14+gap} 0 {t14+gap+edge} {vdd} {t14+2*period} {vdd} {t14+2*period+edge} 0)
-VCHG chg_s 0 PWL(0 0 {t14+2*period+gap} 0 {t14+2*period+gap+edge} {vdd} {t14+3*period} {vdd} {t14+3*period+edge} 0)
-VGPAR gpar_s 0 PWL(0 0 {t14+2*period+gap} 0 {t14+2*period+gap+edge} {vdd} {t14+5*period} {vdd} {t14+5*period+edge} 0)
+VRST rst_s 0 PWL(0 0 {t14+gap} 0 {t14+gap+edge} {vdd} {t14+3*period} {vdd} {t14+3*period+edge} 0)
+VCHG chg_s 0 PWL(0 0 {t14+gap} 0 {t14+gap+edge} {vdd} {t14+3*period} {vdd} {t14+3*period+edge} 0)
+VGPAR gpar_s 0 PWL(0 0 {t14+gap} 0 {t14+gap+edge} {vdd} {t14+5*period} {vdd} {t14+5*period+edge} 0)
 VSH1 sh1_s 0 PWL(0 0 {t14+3*period+gap} 0 {t14+3*period+gap+edge} {vdd} {t14+5*period} {vdd} {t14+5*period+edge} 0)
 VSH2 sh2_s 0 PWL(0 0 {t14+5*period+gap} 0 {t14+5*period+gap+edge} {vdd} {t14+7*period} {vdd} {t14+7*period+edge} 0)
 VSH3 sh3_s 0 PWL(0 0 {t14+7*period+gap} 0 {t14+7*period+gap+edge} {vdd} {t14+9*period} {vdd} {t14+9*period+edge} 0)
@@ -54,10 +53,10 @@ VSH4 sh4_s 0 PWL(0 0 {t14+9*period+gap} 0 {t14+9*period+gap+edge} {vdd} {t14+11*
 VSH5 sh5_s 0 PWL(0 0 {t14+11*period+gap} 0 {t14+11*period+gap+edge} {vdd} {t14+13*period} {vdd} {t14+13*period+edge} 0)
 VSH6 sh6_s 0 PWL(0 0 {t14+13*period+gap} 0 {t14+13*period+gap+edge} {vdd} {t14+14*period} {vdd} {t14+14*period+edge} 0)
 VSH7 sh7_s 0 PWL(0 0 {t14+14*period+gap} 0 {t14+14*period+gap+edge} {vdd} {t14+15*period} {vdd} {t14+15*period+edge} 0)
-VHL1 hl1_s 0 PWL(0 0 {t14+gap} 0 {t14+gap+edge} {vdd} {t14+5*period} {vdd} {t14+5*period+edge} 0)
-VHL2 hl2_s 0 PWL(0 0 {t14+gap} 0 {t14+gap+edge} {vdd} {t14+7*period} {vdd} {t14+7*period+edge} 0)
-VHL3 hl3_s 0 PWL(0 0 {t14+gap} 0 {t14+gap+edge} {vdd} {t14+9*period} {vdd} {t14+9*period+edge} 0)
-VHL4 hl4_s 0 PWL(0 0 {t14+gap} 0 {t14+gap+edge} {vdd} {t14+11*period} {vdd} {t14+11*period+edge} 0)
+VHL1 hl1_s 0 PWL(0 0 {t14+gap} 0 {t14+gap+edge} {vdd} {t14+9*period} {vdd} {t14+9*period+edge} 0)
+VHL2 hl2_s 0 PWL(0 0 {t14+gap} 0 {t14+gap+edge} {vdd} {t14+10*period} {vdd} {t14+10*period+edge} 0)
+VHL3 hl3_s 0 PWL(0 0 {t14+gap} 0 {t14+gap+edge} {vdd} {t14+11*period} {vdd} {t14+11*period+edge} 0)
+VHL4 hl4_s 0 PWL(0 0 {t14+gap} 0 {t14+gap+edge} {vdd} {t14+12*period} {vdd} {t14+12*period+edge} 0)
 VHL5 hl5_s 0 PWL(0 0 {t14+gap} 0 {t14+gap+edge} {vdd} {t14+13*period} {vdd} {t14+13*period+edge} 0)
 VHL6 hl6_s 0 PWL(0 0 {t14+gap} 0 {t14+gap+edge} {vdd} {t14+14*period} {vdd} {t14+14*period+edge} 0)
 VHL7 hl7_s 0 PWL(0 0 {t14+gap} 0 {t14+gap+edge} {vdd} {t14+15*period} {vdd} {t14+15*period+edge} 0)
@@ -105,7 +104,7 @@ save v(xladder.UA8) v(xladder.UB8)
 save v(xladder.LA1) v(xladder.LA2) v(xladder.LA3) v(xladder.LA4) v(xladder.LA5) v(xladder.LA6) v(xladder.LA7) v(xladder.LA8)
 save v(vb)
 save v(xladder.LB1) v(xladder.LB2) v(xladder.LB3) v(xladder.LB4) v(xladder.LB5) v(xladder.LB6) v(xladder.LB7) v(xladder.LB8)
-tran 50p 1070n 0 0.5n
+tran 50p 1450n 0 0.5n
 
 * capacitor voltages, A from VREFP and B from VREFN (B negative)
 let a1 = v(UA1) - v(xladder.LA1)
@@ -152,17 +151,17 @@ let grid = 50p
 let vref_a = @vrefp[dc] - @vcm[dc]
 let vref_b = @vrefn[dc] - @vcm[dc]
 let period = 62.5n
-let t14 = 2*period
+let t14 = 8*period
 let lsb = 3.125m
 * read 1.5 ns after a switch opens, when it is off and the next one is not yet on
 let settle = 1.5n
-if length(a1) < 1070n/grid
+if length(a1) < 1450n/grid
   echo "settle: the transient stopped early"
   quit 1
 end
 
-* reset residue just after RST opens; capacitor 1 is left out because CHG overwrites it
-let n = floor((4*period + settle)/grid + 0.5)
+* reset residue just after RST opens; capacitor 1 has no reset, it charges over the same cycles
+let n = floor((t14 + 3*period + settle)/grid + 0.5)
 let reset_residue_lsb = 0
 foreach k 2 3 4 5 6 7 8
   let cap_a = a$k
@@ -179,9 +178,9 @@ end
 let vb_min = vecmin(vbrail[floor(t14/grid),length(vbrail) - 1])
 
 * reference charge of capacitor 1 with the gain capacitor: settled before CHG opens, kept after
-let n = floor((5*period - 0.2n)/grid + 0.5)
+let n = floor((t14 + 3*period - 0.2n)/grid + 0.5)
 let charge_settle_pct = 100*max(abs(a1[n]/vref_a - 1), abs(b1[n]/vref_b - 1))
-let n = floor((5*period + settle)/grid + 0.5)
+let n = floor((t14 + 3*period + settle)/grid + 0.5)
 let charge_error_pct = 100*max(abs(a1[n]/vref_a - 1), abs(b1[n]/vref_b - 1))
 
 * sharing: capacitor k+1 at the end of slot k against half of capacitor k at its start. The gain
@@ -198,8 +197,8 @@ let slot_end[7] = 17
 let share_error_lsb = 0
 let k = 1
 foreach next 2 3 4 5 6 7 8
-  let n_end = floor((slot_end[k]*period + settle)/grid + 0.5)
-  let n_start = floor((slot_end[k - 1]*period + settle)/grid + 0.5)
+  let n_end = floor((t14 + (slot_end[k] - 2)*period + settle)/grid + 0.5)
+  let n_start = floor((t14 + (slot_end[k - 1] - 2)*period + settle)/grid + 0.5)
   foreach side a b
     if k = 1
       let error = ({$side}1[n_end] - {$side}2[n_end])/2

@@ -34,10 +34,27 @@ def folder():
     return path
 
 
-def write_deck(where, name, deck):
-    """The bench deck behind the corner's model header, the listed cells and the kit's cells."""
-    text = (ROOT / deck).read_text().replace("$ROOT", str(ROOT))
-    title, body = text.split("\n", 1)
+def read_deck(deck):
+    """A bench deck of the project."""
+    return (ROOT / deck).read_text()
+
+
+def expand(text):
+    """Project files included by a deck are copied in, with $ROOT filled in as the sign-off tool does."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and (ROOT / words[1]).is_file():
+            lines.append(f"* {line}")
+            lines += expand((ROOT / words[1]).read_text()).splitlines()
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines) + "\n"
+
+
+def write_deck(where, name, text):
+    """The deck behind the corner's model header, the listed cells and the kit's cells."""
+    title, body = expand(text).split("\n", 1)
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     stdcells = Path(os.environ["PDK_ROOT"]) / STDCELLS
@@ -55,12 +72,12 @@ def write_spiceinit(where):
 
 
 def run_all(runs):
-    """Runs {name: deck} at once; returns {name: log text} and a list of problems."""
+    """Runs {name: deck text} at once; returns {name: log text} and a list of problems."""
     where = folder()
     write_spiceinit(where)
     started = {}
-    for name, deck in runs.items():
-        path = write_deck(where, name, deck)
+    for name, text in runs.items():
+        path = write_deck(where, name, text)
         log = open(where / f"{name}.log", "w")
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=where, stdout=log,
                                    stderr=subprocess.STDOUT)

@@ -208,6 +208,7 @@ let ib = vub1#branch
 let vb_share = v(vb)
 linearize ia ib vb_share
 set share = $curplot
+setplot $results
 alter voff_ua1 dc = 0
 alter voff_ub1 dc = 0
 tran 0.5n $&t_stop 0 0.5n
@@ -215,6 +216,8 @@ let ia = vua1#branch
 let ib = vub1#branch
 linearize ia ib
 set share0 = $curplot
+* the times live in the results plot, not in a transient's
+setplot $results
 alter @vsh1[pwl] = [ 0 0 1n 0 ]
 
 * Reset: RST joins every upper plate and TOP joins SP and SN to VCM while the plates sweep. The
@@ -239,14 +242,19 @@ let n_hi3 = floor((t_top + (1.0 - 0.63)/slope)/grid + 0.5)
 let n_lo3 = floor((t_top + (1.0 - 0.57)/slope)/grid + 0.5)
 let n_hi5 = floor((t_top + (1.0 - 0.65)/slope)/grid + 0.5)
 let n_lo5 = floor((t_top + (1.0 - 0.55)/slope)/grid + 0.5)
+* ngspice reads a plot named by a variable inside an if condition wrongly, so the lengths are
+* taken first
 let ok = 1
-if length({$share}.ia) < n_last + 1
+let have_share = length({$share}.ia)
+let have_share0 = length({$share0}.ia)
+let have_reset = length({$reset}.ir)
+if have_share < n_last + 1
   let ok = 0
 end
-if length({$share0}.ia) < n_last + 1
+if have_share0 < n_last + 1
   let ok = 0
 end
-if length({$reset}.ir) < n_last + 1
+if have_reset < n_last + 1
   let ok = 0
 end
 if ok = 0

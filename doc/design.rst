@@ -60,7 +60,9 @@ and then stay inside the chain. The ``plates`` bench prints both loads at every 
 
 During a share both lower plates are held on VCM (HLk and HL(k+1)) and one switch joins the upper
 plates, so the sharing loop is one share switch and two hold switches, and only one narrow switch
-per share hangs on the upper plates.
+per share hangs on the upper plates. A lower plate stays on VCM from the reset until its capacitor
+is inserted, so no capacitor ever floats on both plates, where a few fC of switch charge would move
+both plates by tens of millivolts.
 
 Bootstrapped switches
 ---------------------
@@ -77,22 +79,29 @@ sized for equal N and P channel charge at VCM so that their injection cancels.
 No gate may be more than VDD from either terminal of its device, also in the first nanoseconds
 after a reset switch closes on a plate at 0.2 or 1.0 V while its other side is at VCM.
 
-.. The circuit details below follow the generated cells.
-
 Switches with one side on VCM (RST, HLk, TOP) take their gate from a rail VB = VDD + VREFN, made
-by ``boost_pump`` from PH1 and PH2. A gate at VB is within VDD of every node from 0.2 to 1.0 V and
-gives VDD - 0.4 V of drive from the VCM side. A bootstrapped switch keeps its gate-source voltage
-whatever the plate voltage, so its channel charge is the same on the A and the B side and lands as
-common mode.
+by ``boost_pump`` from PH1 and PH2 on a 16 pF reservoir. Each of these controls has a cascoded
+level shifter and an inverter between VREFN and VB, so its gates swing from VREFN (open) to VB
+(closed). A gate at VB is within VDD of every node from 0.2 to 1.0 V and gives VDD - 0.4 V of
+drive from the VCM side. A bootstrapped switch keeps its gate-source voltage whatever the plate
+voltage, so its channel charge is the same on the A and the B side and lands as common mode.
 
-The share switches and the gain-capacitor switches have both sides floating, up to 1.0 V, so
-their boost follows the channel. Each has a small boost capacitor that is charged from VB to VCM
-(VDD - 0.4 V) while the switch is off and is placed between the upper plate of capacitor k + 1
-(which starts every share at VCM) and the gate while it is on.
+The share switches and the gain-capacitor switches have both sides floating, and the A side sits
+near 0.8 to 1.0 V, where the body effect makes a VDD - 0.4 V boost too weak at slow_cold. Their
+boost is a full VDD, taken from the terminal that is never the higher one while the switch is on:
+the plate of capacitor k + 1 on the A side, which starts every share at VCM, and the plate of
+capacitor k on the B side, which is below VCM. A gate at that terminal plus VDD is within VDD of
+both terminals. Each switch has its own 150 fF boost capacitor (a 10 um ``cap_cmim``), charged to
+VDD with its light terminal on VSS while the switch is off. When the switch closes, a start-up
+NMOS pulls the gate of the pass PMOS down to the light terminal, the pass PMOS lifts the switch
+gate, and the light terminal moves onto the riding plate. The gate pull-down is cascoded, and the
+light terminal is grounded again only a delay after the control falls, once the gate is down.
 
-The boost rail and every boost capacitor start from zero at power-up and after RST_N, and the
-first conversion after power-up must already be right. ``dclevels`` starts from a discharged
-circuit, so its first conversion is that case.
+The boost rail starts from zero at power-up and needs about eight clock cycles to come up, so
+RST_N must stay low for eight cycles after the supply is up. The boost capacitors of the share
+switches recharge in every cycle that their switch is open, so the first conversion after the
+reset is already right. The first run of ``dclevels`` starts from a discharged circuit with that
+reset, so its first conversion is that case.
 
 Conversion sequence
 -------------------
@@ -134,17 +143,17 @@ strobes on PH2 in the second half of every cycle, after at least 25 ns of settli
      - the same upper plates crossed over to the lower plates of capacitor k
      - 6 + k to 13 when d_(k-1) differs from d_k
    * - RST
-     - upper plates of capacitors 1 to 8 to VCM
-     - 14, 15
+     - upper plates of capacitors 2 to 8 to VCM
+     - 14, 15 and 0
    * - HLk
      - lower plates LAk, LBk to VCM
-     - 14 through the last cycle of share k (HL8 with HL7)
+     - 14 through 5 + k, the cycle before capacitor k is inserted (HL8 with HL7)
    * - CHG
      - UA1 to VREFP, UB1 to VREFN
-     - 0
+     - 14, 15 and 0
    * - GPAR
      - gain-setting capacitors UGA to UA1, UGB to UB1 (their lower plates sit on VCM)
-     - 0 to 2
+     - 14 to 2
    * - SHk
      - UAk to UA(k+1), UBk to UB(k+1)
      - SH1 1 and 2, SH2 3 and 4, SH3 5 and 6, SH4 7 and 8, SH5 9 and 10, SH6 11, SH7 12
@@ -156,5 +165,7 @@ The decisions d1 to d8 are taken at the CLK edges that end cycles 6 to 13, and D
 at the edge into cycle 14. Every share ends before its giving capacitor is inserted, and no two
 switches on one plate are ever on together (the logic bench checks both). TEST is registered at
 cycle 0 and puts the sampling bottom plates on VCM instead of the input for that conversion, so
-one conversion reads the offset. RST_N puts the sequencer in cycle 13, so the two reset cycles
-clear every reference capacitor before the first conversion, whose cycle 14 flags no code.
+one conversion reads the offset. Capacitor 1 and the gain-setting capacitor have no reset switch,
+because the references set their voltage over the same cycles in which the other capacitors reset.
+RST_N puts the sequencer in cycle 13, so cycles 14, 15 and 0 clear every reference capacitor before
+the first conversion, and the cycle 14 of the reset itself flags no code.

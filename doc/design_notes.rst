@@ -95,3 +95,63 @@ a CLK edge, and sign-off voided the run. ngspice had rejected a step and backed 
 Icarus had already moved to the edge, and with a 1 ps Verilog time step the shim counts that as a
 reversal. The sequencer now uses a 10 ps time step, which is ample at 16 MHz. The runs at tt and
 slow_cold with it print no reversal, and the tt codes are unchanged.
+
+Boost rail sags when the reset switches close
+---------------------------------------------
+
+The first ``boost_pump`` had a 4 pF reservoir. In ``settle`` at slow_cold (schematic,
+``signoff sim signoff/adc.toml settle --corner slow_cold``) VB fell from 1.26 V to 1.10 V when every
+RST and HL gate closed in cycle 14, because those gates take about 0.8 pC from the rail at once.
+With the gates 0.18 V lower every bootstrapped switch lost a third of its drive, capacitor 1 charged
+to only 97.8 % of its reference and the first share was 2.5 LSB off. The reservoir is now 16 pF. A
+larger reservoir takes longer to pump up from zero, so RST_N must now stay low for eight clock
+cycles after power-up (a requirement in the port table). With both, VB stays above 1.21 V at
+slow_cold.
+
+Share switches weak near 1.0 V at slow_cold
+-------------------------------------------
+
+The share and gain-capacitor switches first had a boost of VDD - 0.4 V that followed the plate of
+capacitor k + 1. On the A side the channel sits near 0.8 to 1.0 V, where the body effect lifts the
+threshold, and at slow_cold the switch hardly conducted. ``settle`` at slow_cold showed the gain
+capacitor 35 mV short at the end of cycle 0 and the first share 12.5 mV apart after two cycles
+(45 LSB on the first share of side A). The boost is now a full VDD, taken from the terminal that is
+never the higher one while the switch is on: capacitor k + 1 on the A side, which starts each share
+at VCM, and capacitor k on the B side, which is below VCM. A gate at that terminal plus VDD stays
+within VDD of both terminals. The boost capacitor no longer needs the rail at all. The first share
+then settles to 0.03 LSB at slow_cold.
+
+Reference charge and reset too short
+------------------------------------
+
+With the charge of capacitor 1 in cycle 0 alone, ``settle`` at slow_cold left it 1.7 % short, and
+with the upper-plate reset in cycles 14 and 15 through 2 um switches the residue was 0.5 LSB.
+Capacitor 1 and the gain-setting capacitor need no reset, since the references set their voltage,
+so they now charge over cycles 14, 15 and 0 and lose their reset switches, which also takes a
+4 um junction off the heaviest upper plate. The other upper plates reset over the same three
+cycles through 4 um switches. The same run then gave a charge error under 0.001 % and a reset
+residue of 0.16 LSB.
+
+Timestep too small in the DAC benches
+-------------------------------------
+
+The first ``settle`` runs of the new ladder stopped with "timestep too small", first on CLK, which
+had no capacitance of its own in that bench, then on the phase generator when a share switch turned
+on. The inner nodes of the bootstrapped switches (the start-up node of the pass PMOS, the cascode
+node of the gate pull-down) and of the level shifters had no capacitance either. Estimated wiring
+of 0.5 to 1 fF on each, and 5 fF of clock wire in the bench, let the runs through.
+
+Switch resistance transients read their times in the wrong plot
+---------------------------------------------------------------
+
+The ``switch_res`` deck computes its transient times in the plot that holds its results, but ran
+the second and third transients while the first transient's plot was current, so ngspice found no
+stop time ("TSTOP is invalid") and the bench failed. The deck now returns to the results plot before
+each transient.
+
+Yosys merges the hold registers of capacitors 7 and 8
+-----------------------------------------------------
+
+The lower plates of capacitors 7 and 8 are held over exactly the same cycles, and Yosys merged their
+break and make registers, which left the kit-cell timing bench looking for a register that did not
+exist. The sequencer now drives HL8 from the HL7 register by design.

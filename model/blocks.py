@@ -2,6 +2,7 @@
 """Block simulations that feed the charge model: one set of ngspice runs per corner, figures as JSON."""
 
 import argparse
+import hashlib
 import json
 import os
 import re
@@ -317,7 +318,7 @@ def ac_deck(header, cells, vdd):
     return deck("plate loads and unit values, AC at 1 MHz", header, cells, "\n".join(lines + control), True)
 
 
-def read_ac(text, cells):
+def read_ac(text):
     found = {}
     for key, number in re.findall(r"^(c_\S+|mim_\S+)\s*=\s*(\S+)", text, re.M):
         found[key.lower()] = float(number)
@@ -478,15 +479,16 @@ def simulate(name, corner, folder):
     spiceinit(folder)
     header, text = sources(name, corner, folder)
     cells = Cells(text)
+    digest = hashlib.sha1("\n\n".join([cells.sampler, cells.ladder, cells.preamp, cells.strongarm]).encode())
     vcm = corner["params"].get("vcm", 0.6)
     vdd = corner["vdd"]
-    figures = {"generated_by": "model/blocks.py", "corner": name,
+    figures = {"generated_by": "model/blocks.py", "corner": name, "cells_sha1": digest.hexdigest()[:12],
                "conditions": {k: v for k, v in corner.items() if k != "params"},
                "levels": corner["params"]}
 
     # unit values and plate loads
     ac = ac_deck(header, cells, vdd)
-    found = read_ac(run(folder, "loads", ac), cells)
+    found = read_ac(run(folder, "loads", ac))
 
     def get(key):
         key = key.lower()

@@ -22,17 +22,19 @@ def targets(cycle, decisions, test=False):
         on |= {"top"} | ({"flp"} if test else {"trk"})
     else:
         on.add("flp")
-    if cycle == 0:
-        on.add("chg")
-    if cycle <= 2:
+    # capacitor 1 and the gain capacitor charge from cycle 14 through cycle 0
+    if cycle >= 14 or cycle == 0:
+        on |= {"chg", "rst"}
+    if cycle >= 14 or cycle <= 2:
         on.add("gpar")
     if cycle == 6:
         on.add("ce0")
     for k, cycles in SHARE_CYCLES.items():
         if cycle in cycles:
             on.add(f"sh{k}")
+    # lower plates stay on VCM until their capacitor is inserted; HL8 follows HL7
     for k in range(1, 9):
-        if cycle >= 14 or cycle <= SHARE_CYCLES[min(k, 7)][-1]:
+        if cycle >= 14 or cycle <= 5 + min(k, 7):
             on.add(f"hl{k}")
     for k in STEPS:
         if 6 + k <= cycle <= 13:
@@ -41,8 +43,6 @@ def targets(cycle, decisions, test=False):
             on.add(f"xs{k}" if same else f"xx{k}")
             if cycle == 6 + k:
                 on.add(f"cs{k}" if d_k else f"cx{k}")
-    if cycle >= 14:
-        on.add("rst")
     if 4 <= cycle <= 13:
         on.add("pen")
     return on
@@ -63,7 +63,7 @@ def connections(switch):
     if switch == "gpar":
         return [("UGA", "UA1"), ("UGB", "UB1")]
     if switch == "rst":
-        return [(f"U{side}{k}", "VCM") for side in "AB" for k in range(1, 9)]
+        return [(f"U{side}{k}", "VCM") for side in "AB" for k in range(2, 9)]
     if switch == "pen":
         return []
     kind, k = switch[:2], int(switch[2:])

@@ -6,8 +6,9 @@
 // of a conversion, and the decisions d1..d8 are taken from DEC at the CLK edges that end cycles 6 to 13.
 // Every switch control is the AND of a break register on CLK, which loads the switch state of the cycle
 // being entered, and a make register on PH1, which copies it a phase gap later, so switches open at CLK
-// and close at PH1. The lower plates of the reference capacitors stay on VCM from the reset cycles
-// until their last share ends. Reset opens every switch and restarts at the two reference-reset
+// and close at PH1. Capacitor 1 and the gain-setting capacitor charge from cycle 14 through cycle 0
+// while the other reference capacitors reset, and the lower plates of the reference capacitors stay
+// on VCM from cycle 14 until the capacitor is inserted. Reset opens every switch and restarts at the two reference-reset
 // cycles, which flag no code.
 module sar_logic (
     input  logic       clk,
@@ -65,9 +66,9 @@ module sar_logic (
         next_flp = next_cycle >= 4'd6 || test_mode;
         next_top = next_cycle <= 4'd5;
         next_ce0 = next_cycle == 4'd6;
-        next_rst = next_cycle >= 4'd14;
-        next_chg = next_cycle == 4'd0;
-        next_gpar = next_cycle <= 4'd2;
+        next_rst = next_cycle >= 4'd14 || next_cycle == 4'd0;
+        next_chg = next_cycle >= 4'd14 || next_cycle == 4'd0;
+        next_gpar = next_cycle >= 4'd14 || next_cycle <= 4'd2;
         next_pen = next_cycle >= 4'd4 && next_cycle <= 4'd13;
 
         // Charge sharing cascade
@@ -79,11 +80,12 @@ module sar_logic (
         next_sh[6] = next_cycle == 4'd11;
         next_sh[7] = next_cycle == 4'd12;
 
-        // Lower plates sit on VCM from the reset until their last share ends
-        next_hl[1] = next_cycle >= 4'd14 || next_cycle <= 4'd2;
-        next_hl[2] = next_cycle >= 4'd14 || next_cycle <= 4'd4;
-        next_hl[3] = next_cycle >= 4'd14 || next_cycle <= 4'd6;
-        next_hl[4] = next_cycle >= 4'd14 || next_cycle <= 4'd8;
+        // Lower plates sit on VCM from the reset until their capacitor is inserted in cycle 6 + k,
+        // so a capacitor never floats on both plates.
+        next_hl[1] = next_cycle >= 4'd14 || next_cycle <= 4'd6;
+        next_hl[2] = next_cycle >= 4'd14 || next_cycle <= 4'd7;
+        next_hl[3] = next_cycle >= 4'd14 || next_cycle <= 4'd8;
+        next_hl[4] = next_cycle >= 4'd14 || next_cycle <= 4'd9;
         next_hl[5] = next_cycle >= 4'd14 || next_cycle <= 4'd10;
         next_hl[6] = next_cycle >= 4'd14 || next_cycle <= 4'd11;
         next_hl[7] = next_cycle >= 4'd14 || next_cycle <= 4'd12;
@@ -150,7 +152,8 @@ module sar_logic (
 
     assign {trk, flp, top, ce0, cs, cx, rst, hl[7:1], chg, gpar, sh, xs, xx, pen} = break_q & make_q;
 
-    // Capacitor 8 shares only with capacitor 7, so its lower plates are held exactly as 7's are.
+    // Capacitor 8 is never inserted and is last used in share 7, so its lower plates are held
+    // exactly as 7's are.
     assign hl[8] = hl[7];
 
 endmodule

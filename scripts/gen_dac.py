@@ -5,9 +5,9 @@ from pathlib import Path
 
 NETLIST = Path(__file__).resolve().parent.parent / "netlist"
 
-# starting points; the sizing script sets the final values
-CXTRIM_W = 12.0
-CG_W = 20.0
+# chosen from the table of scripts/size_dac.py (doc/sizing.rst)
+CXTRIM_W = 11.3
+CG_W = 15.3
 
 STEPS = 8
 POLARITIES = ("A", "B")
@@ -24,7 +24,7 @@ RESET = dict(w=4.0, l=0.5)
 HOLD = dict(w=4.0, l=0.5)
 HOLD_CHARGE = dict(w=6.0, l=0.5)
 TOP_PLATE = dict(w=3.0, l=0.5)
-SHARE = dict(w=3.0, l=0.5)
+SHARE = dict(w=2.0, l=0.5)
 GAIN = dict(w=1.0, l=0.5)
 CHARGE_REFP = dict(w=8.0, l=0.13)
 CHARGE_REFN = dict(w=6.0, l=0.13)
@@ -161,49 +161,58 @@ def vcm_switch(net, name, plate, gate, size):
 
 
 def share_driver(net, control, count):
-    """VDD complement CTRL_N (gate pull-down, boost capacitor reset) and VB-domain CTRL_V (start-up)."""
+    """CTRL_N opens the switches, CTRL_R resets the boost capacitors' light terminals.
+
+    CTRL_R = NOR(CTRL, CTRL delayed) falls as soon as the control rises and rises only a delay
+    after it falls, when every boosted gate of the control is already down. So the light terminal
+    is never grounded while its switch still joins it to a plate.
+    """
     n = control
     net.comment(f"{n} share driver")
     net.inverter(f"{n}_I1", f"{n}_N", n, 1.0, 2.0)
-    net.inverter(f"{n}_I2", f"{n}_P", f"{n}_N", 0.5, 1.0)
-    level_shifter(net, n)
-    net.inverter(f"{n}_O1", f"{n}_X", f"{n}_OB", 0.5, 1.0, low="VREFN", high="VB")
-    net.inverter(f"{n}_O2", f"{n}_V", f"{n}_X", 1.0, 0.5, low="VREFN", high="VB")
+    # delay of about 1 ns at slow_cold, long channels
+    net.inverter(f"{n}_E1", f"{n}_E", n, 0.3, 0.6, l=1.0)
+    net.inverter(f"{n}_E2", f"{n}_F", f"{n}_E", 0.3, 0.6, l=1.0)
+    net.nmos(f"{n}_RA", f"{n}_R", n, "VSS", 0.5, 0.13)
+    net.nmos(f"{n}_RB", f"{n}_R", f"{n}_F", "VSS", 0.5, 0.13)
+    net.pmos(f"{n}_RC", f"{n}_RM", n, "VDD", 1.0, 0.13)
+    net.pmos(f"{n}_RD", f"{n}_R", f"{n}_F", f"{n}_RM", 1.0, 0.13)
     net.add(f"Cw_{n}_N {n}_N VSS {WIRE_PER_GATE * 2 * count:g}f")
-    net.add(f"Cw_{n}_V {n}_V VSS {WIRE_PER_GATE * 2 * count:g}f")
+    net.add(f"Cw_{n}_R {n}_R VSS {WIRE_PER_GATE * 2 * count:g}f")
+    net.add(f"Cw_{n}_RM {n}_RM VSS 0.5f")
     net.add()
 
 
-def share_switch(net, name, follow, other, control, size):
-    """Bootstrapped NMOS between FOLLOW and OTHER whose boost rides on FOLLOW.
+def share_switch(net, name, ride, other, control, size):
+    """Bootstrapped NMOS between RIDE and OTHER whose boost of VDD rides on RIDE.
 
-    While off, the boost capacitor holds VB - VCM (VDD - 0.4 V) with its light terminal N at VCM.
-    While on, N sits on FOLLOW and its heavy terminal P drives the gate. FOLLOW starts each share
-    at VCM, so the gate stays within VDD of both sides.
+    RIDE is the terminal that is never above the other one while the switch is on, so a gate at
+    RIDE + VDD stays within VDD of both. On the A side (at or above VCM) that is the plate that
+    starts at VCM, on the B side (at or below VCM) the plate that gives its charge. While off, the
+    boost capacitor holds VDD with its light terminal N on VSS; while on, N sits on RIDE and the
+    heavy terminal P drives the gate.
     """
     n = name
     c = control
     g, p, z, q, bn = f"{n}_G", f"{n}_P", f"{n}_Z", f"{n}_Q", f"{n}_N"
-    net.nmos(f"{n}", follow, g, other, size["w"], size["l"], ng=2)
+    net.nmos(f"{n}", ride, g, other, size["w"], size["l"], ng=2)
     # N follows the plate, only the boost capacitor's charge flows here
-    net.nmos(f"{n}_F", bn, g, follow, 0.5, 0.5)
+    net.nmos(f"{n}_F", bn, g, ride, 0.5, 0.5)
     net.capacitor(f"{n}_B", bn, p, BOOST_CAP_W)
     net.add(f"Cm_{n}_P {p} VSS {mim_bottom_expr(BOOST_CAP_W)}")
-    # recharge while off, 150 fF over at least one cycle
-    net.pmos(f"{n}_C", p, g, "VB", 0.5, 0.13, bulk=p)
-    # from the VB domain, because a VDD gate leaves it in subthreshold at slow_cold
-    net.nmos(f"{n}_R", bn, f"{c}_X", "VCM", 1.0, 0.13)
-    # gate pull-down, cascoded because the gate rises to VDD above the plate; twice the pass PMOS
-    # because it opens the switch
+    # recharge while off, 150 fF within a cycle
+    net.pmos(f"{n}_C", p, g, "VDD", 0.5, 0.13, bulk=p)
+    net.nmos(f"{n}_R", bn, f"{c}_R", "VSS", 0.5, 0.13)
+    # gate pull-down, cascoded because the gate rises to VDD above the plate
     net.nmos(f"{n}_K", g, "VDD", q, 1.0, 0.13)
-    net.nmos(f"{n}_D", q, f"{c}_N", "VREFN", 1.0, 0.13)
+    net.nmos(f"{n}_D", q, f"{c}_N", "VSS", 1.0, 0.13)
     # pass device and its gate, started by S and then held on N by H; the gate of T is the only
     # load of U, S and H, so they are minimum devices
     net.pmos(f"{n}_T", g, z, p, 0.5, 0.13, bulk=p)
-    net.pmos(f"{n}_U", z, f"{c}_V", "VB", 0.3, 0.13, bulk="VB")
-    net.nmos(f"{n}_S", z, f"{c}_V", bn, 0.3, 0.13)
+    net.pmos(f"{n}_U", z, c, "VDD", 0.3, 0.13)
+    net.nmos(f"{n}_S", z, c, bn, 0.3, 0.13)
     net.nmos(f"{n}_H", z, g, bn, 0.3, 0.13)
-    # floating well of the three PMOS, and wiring of the small inner nodes, estimates
+    # floating well of the two PMOS on P, and wiring of the small inner nodes, estimates
     net.add(f"Cw_{n}_P {p} VSS 3f")
     net.add(f"Cw_{n}_Z {z} VSS 1f")
     net.add(f"Cw_{n}_Q {q} VSS 1f")
@@ -269,41 +278,42 @@ def build_ladder():
     net.add(f"Cw_UGB UGB VSS {WIRE_UPPER:g}f")
     net.add()
 
-    net.comment("reference charge of capacitor 1, upper plates only; HL1 holds the lower plates.")
-    net.comment("8/6 um at L = 0.13 um with a full gate drive from the reference side, a few hundred")
-    net.comment("Ohm in series with HL1 for 8.4 pF in cycle 0")
+    net.comment("reference charge of capacitor 1, upper plates only, while HL1 holds the lower plates. 8/6 um")
+    net.comment("at L = 0.13 um with a full gate drive from the reference side, a few hundred Ohm in series")
+    net.comment("with HL1 for 8.6 pF over cycles 14, 15 and 0")
     net.pmos("CHG_UA1", "UA1", "CHG_L", "VREFP", CHARGE_REFP["w"], CHARGE_REFP["l"], ng=2)
     net.nmos("CHG_UB1", "UB1", "CHG_H", "VREFN", CHARGE_REFN["w"], CHARGE_REFN["l"], ng=2)
     net.add()
 
-    net.comment("upper-plate reset to VCM, gain capacitors included. 2 um keeps the reset under 3 kOhm")
-    net.comment("at slow_cold over 0.2 to 1.0 V, 4 time constants in the two reset cycles")
-    reset_load = 0.0
+    net.comment("upper-plate reset to VCM of capacitors 2 to 8 in cycles 14, 15 and 0. Capacitor 1 and the")
+    net.comment("gain capacitors need none, because they charge from the references over the same cycles.")
+    net.comment("4 um keeps the reset residue under 0.25 LSB at slow_cold")
     for polarity in POLARITIES:
-        for k in range(1, STEPS + 1):
+        for k in range(2, STEPS + 1):
             vcm_switch(net, f"RST_{upper(polarity, k)}", upper(polarity, k), "RST_V", RESET)
-        vcm_switch(net, f"RST_UG{polarity}", f"UG{polarity}", "RST_V", RESET)
     net.add()
 
-    net.comment("lower-plate hold on VCM, 2 um like the reset. HL1 is 6 um because it also carries the")
-    net.comment("reference charge of capacitor 1 in cycle 0.")
+    net.comment("lower-plate hold on VCM from the reset until the capacitor is inserted, 4 um like the reset.")
+    net.comment("HL1 is 6 um because it also carries the reference charge of capacitor 1.")
     for k in range(1, STEPS + 1):
         size = HOLD_CHARGE if k == 1 else HOLD
         for polarity in POLARITIES:
             vcm_switch(net, f"HL{k}_{polarity}", lower(polarity, k), f"HL{k}_V", size)
     net.add()
 
-    net.comment("gain capacitor in parallel with capacitor 1, boost on the gain capacitor side, which is")
-    net.comment("reset with the upper plates. 1 um, C_G is under 1 pF")
-    for polarity in POLARITIES:
-        share_switch(net, f"GPAR_{polarity}", f"UG{polarity}", upper(polarity, 1), "GPAR", GAIN)
+    net.comment("gain capacitor in parallel with capacitor 1 from cycle 14 to cycle 2. The boost rides on the")
+    net.comment("lower side: the gain capacitor on A, which follows capacitor 1 up, and capacitor 1 on B,")
+    net.comment("which the reference pulls down. 1 um, C_G is under 1 pF")
+    share_switch(net, "GPAR_A", "UGA", upper("A", 1), "GPAR", GAIN)
+    share_switch(net, "GPAR_B", upper("B", 1), "UGB", "GPAR", GAIN)
     net.add()
 
-    net.comment("sharing k to k+1, boost on plate k+1, which starts each share at VCM. 2 um for a")
-    net.comment("12 ns time constant on two 8 pF capacitors at slow_cold")
+    net.comment("sharing k to k+1. The boost rides on the lower side: plate k+1 on A, which starts each")
+    net.comment("share at VCM, and plate k on B. 2 um for a 12 ns time constant on two 8 pF capacitors")
+    net.comment("at slow_cold")
     for k in range(1, STEPS):
-        for polarity in POLARITIES:
-            share_switch(net, f"SH{k}_{polarity}", upper(polarity, k + 1), upper(polarity, k), f"SH{k}", SHARE)
+        share_switch(net, f"SH{k}_A", upper("A", k + 1), upper("A", k), f"SH{k}", SHARE)
+        share_switch(net, f"SH{k}_B", upper("B", k), upper("B", k + 1), f"SH{k}", SHARE)
     net.add()
 
     net.comment("lower-plate crossbars, 1/2 um: they carry only C_X current, and two of them load each")

@@ -27,10 +27,11 @@ def figures():
 def test_switch_table_follows_the_sequencer():
     decisions = [1, 0, 0, 1, 1, 1, 0, 1]
     table = {cycle: chain.targets(cycle, decisions) for cycle in range(16)}
-    assert {c for c in table if "chg" in table[c]} == {0}
-    assert {c for c in table if "gpar" in table[c]} == {0, 1, 2}
-    assert {c for c in table if "rst" in table[c]} == {14, 15}
-    assert {c for c in table if "hl1" in table[c]} == {0, 1, 2, 14, 15}
+    assert {c for c in table if "chg" in table[c]} == {0, 14, 15}
+    assert {c for c in table if "gpar" in table[c]} == {0, 1, 2, 14, 15}
+    assert {c for c in table if "rst" in table[c]} == {0, 14, 15}
+    assert {c for c in table if "hl1" in table[c]} == {*range(0, 7), 14, 15}
+    assert {c for c in table if "hl7" in table[c]} == {*range(0, 13), 14, 15}
     assert {c for c in table if "hl8" in table[c]} == {*range(0, 13), 14, 15}
     assert {c for c in table if "sh6" in table[c]} == {11}
     assert {c for c in table if "sh7" in table[c]} == {12}
@@ -54,7 +55,8 @@ def test_switch_table_matches_the_sequencer_schedule():
 
 
 def test_reset_and_charge_touch_only_the_upper_plates():
-    assert all(a.startswith("U") for a, _ in chain.connections("rst"))
+    # capacitor 1 charges while the others reset, so reset leaves it out
+    assert sorted({a for a, _ in chain.connections("rst")}) == sorted(f"U{p}{k}" for p in "AB" for k in range(2, 9))
     assert chain.connections("chg") == [("UA1", "VREFP"), ("UB1", "VREFN")]
     assert chain.connections("hl3") == [("LA3", "VCM"), ("LB3", "VCM")]
     assert chain.connections("sh2") == [("UA2", "UA3"), ("UB2", "UB3")]

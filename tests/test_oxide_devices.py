@@ -63,6 +63,12 @@ def test_boost_domain_grows_through_the_pull_up_and_the_mim():
                        "xsecond.xinner.xmk"}
 
 
+def test_a_floating_well_marks_a_bootstrapped_node():
+    flagged = {device.name for device in listing(["xfirst", "xboot"]) if device.boost}
+    # P is the well of T, G hangs on P through T and N on P through the MIM; Z is only a gate
+    assert {name for name in flagged if name.startswith("xboot.")} == {"xboot.xms", "xboot.xmt", "xboot.xmf"}
+
+
 def test_a_boost_block_is_flagged_whole():
     flagged = {device.name for device in listing(["xfirst", "xsecond"], ["xsecond"]) if device.boost}
     assert "xsecond.xmtop" in flagged

@@ -35,8 +35,8 @@ meas tran cx2_cycle8 find v(cx2) at=750n
 meas tran xs2_cycle8 find v(xs2) at=750n
 meas tran xx2_cycle8 find v(xx2) at=750n
 meas tran rst_cycle14 find v(rst) at=1125n
-meas tran hl2_cycle4 find v(hl2) at=500n
-meas tran hl2_cycle5 find v(hl2) at=562.5n
+meas tran hl2_cycle7 find v(hl2) at=687.5n
+meas tran hl2_cycle8 find v(hl2) at=750n
 meas tran eoc_cycle14 find v(eoc) at=1125n
 meas tran eoc_cycle15 find v(eoc) at=1187.5n
 meas tran top_fall when v(top)=0.6 fall=1
@@ -56,7 +56,7 @@ let make_gap = (ce0_rise - top_fall) * 1e9
 * d1 = 1 and d2 = 0, so step 2 is crossed.
 let errors = (code ne 170) + (trk_cycle2 lt high) + (flp_cycle2 gt high) + (cs1_cycle7 lt high) + (cx2_cycle8 lt high)
 let errors = errors + (xs2_cycle8 gt high) + (xx2_cycle8 lt high) + (rst_cycle14 lt high) + (eoc_cycle14 lt high) + (eoc_cycle15 gt high)
-let errors = errors + (hl2_cycle4 lt high) + (hl2_cycle5 gt high)
+let errors = errors + (hl2_cycle7 lt high) + (hl2_cycle8 gt high)
 let errors = errors + (make_gap lt 2) + (make_gap gt 3) + (flp_reset gt 0.1) + (eoc_reset gt 0.1)
 echo "code = $&code"
 echo "trk_cycle2_v = $&trk_cycle2"

@@ -18,3 +18,11 @@ XMTOP B A VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 .subckt plain_logic A Y
 R1 A Y 1k
 .ends plain_logic
+
+.subckt plate_boot VDD VSS PLATE OTHER CTL
+XMS OTHER G PLATE VSS sg13_lv_nmos w=2u l=0.5u ng=2
+XMT G Z P P sg13_lv_pmos w=0.5u l=0.13u ng=1
+XCB N P cap_cmim w=10u l=10u
+XMF N G PLATE VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+XMU Z CTL VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+.ends plate_boot

@@ -4,6 +4,7 @@ Vss vss 0 0
 Xfirst vdd vss vb ctl plate1 boosted_pair
 Xsecond vdd 0 vb ctl2 plate2 outer
 Xlogic ctl ctl2 plain_logic
+Xboot vdd vss plate3 other3 ctl3 plate_boot
 .control
 * an X line in .control is not an instance
 .endc

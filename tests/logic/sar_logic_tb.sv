@@ -89,7 +89,7 @@ module sar_logic_tb;
 
     // Reset, reference charge and sharing act on the capacitors as ideal equal capacitors. Each needs
     // the capacitor's lower plate held on VCM.
-    task automatic update_charges();
+    task automatic update_charges(input bit check);
         real shared;
         if (top === 1'b1 && trk === 1'b1 && flp !== 1'b1) begin
             sample_p = -vip;
@@ -100,21 +100,21 @@ module sar_logic_tb;
             sample_n = 0.0;
         end
         if (rst === 1'b1)
-            for (int k = 1; k <= 8; k++) begin
-                if (armed && hl[k] !== 1'b1)
+            for (int k = 2; k <= 8; k++) begin
+                if (check && armed && hl[k] !== 1'b1)
                     fail($sformatf("upper plates of capacitor %0d reset with the lower plates floating", k));
                 cap_a[k] = 0.0;
                 cap_b[k] = 0.0;
             end
         if (chg === 1'b1) begin
-            if (armed && hl[1] !== 1'b1)
+            if (check && armed && hl[1] !== 1'b1)
                 fail("capacitor 1 charged with its lower plates floating");
             cap_a[1] = 64.0;
             cap_b[1] = -64.0;
         end
         for (int k = 1; k <= 7; k++)
             if (sh[k] === 1'b1) begin
-                if (armed && (hl[k] !== 1'b1 || hl[k + 1] !== 1'b1))
+                if (check && armed && (hl[k] !== 1'b1 || hl[k + 1] !== 1'b1))
                     fail($sformatf("share %0d with a lower plate floating", k));
                 shared = (cap_a[k] + cap_a[k + 1]) / 2.0;
                 cap_a[k] = shared;
@@ -125,7 +125,8 @@ module sar_logic_tb;
             end
     endtask
 
-    always @(sw or vip or vin) update_charges();
+    // Outputs that change together can arrive in separate events, so the hold checks wait for the strobe.
+    always @(sw or vip or vin) update_charges(1'b0);
 
     // Comparator node voltage (side 0 = XP, 1 = XN), found by walking its chain down to a sampling
     // capacitor. The chain is invalid unless the node has exactly one switch on, every lower plate on
@@ -195,7 +196,7 @@ module sar_logic_tb;
             step_mask = (k <= 7) ? 7'b1 << (k - 1) : '0;
             below = (k >= 2) ? 7'b1 << (k - 2) : '0;
             above = (k <= 6) ? 7'b1 << k : '0;
-            plate_mask[n] = {4'b0000, step_mask, step_mask, 1'b1, 8'b0, k == 1, k == 1,
+            plate_mask[n] = {4'b0000, step_mask, step_mask, k != 1, 8'b0, k == 1, k == 1,
                              below | step_mask, above, above, 1'b0};
             plate_name[n] = $sformatf("UA%0d/UB%0d", k, k);
             n++;
@@ -287,7 +288,7 @@ module sar_logic_tb;
         int k;
 
         #(Gap);
-        update_charges();
+        update_charges(1'b1);
         comparator_node(1'b0, xp, valid_p);
         comparator_node(1'b1, xn, valid_n);
         residual = xn - xp;

@@ -1,0 +1,243 @@
+#!/usr/bin/env python3
+"""Eight DC levels, the test-mode code and a reset in mid-conversion, in six runs made side by side.
+
+Each run is the whole converter with the co-simulated sequencer and holds two conversions. Four
+runs take two DC levels each, one takes a full-scale conversion and a test-mode conversion, and
+one a full-scale conversion cut by a reset in cycle 7 and the test-mode conversion after that
+reset. Test mode ignores the input, which stays at full scale there.
+"""
+
+import sys
+
+import midstep
+import subruns
+
+LSB = 6.25e-3
+PERIOD = 62.5
+READ_AFTER = 915.0
+FULL_SCALE = 248
+# the converter's cycle 7, where the reset lands, and the edge after its release enters cycle 14
+RESET_AT = 442.5
+RESET_LENGTH = 50.0
+AFTER_RESET = 500.0 + 2 * PERIOD
+
+# RST_N must stay low for eight cycles after power-up while the boost rail charges. The first run
+# does exactly that: RST_N rises at 540 ns, the edge at 572.5 ns enters cycle 14 and conversion 0
+# starts at 697.5 ns. The other runs start with the rail at its pumped level, as it stands after
+# such a reset, and release RST_N at 40 ns, so conversion 0 starts at 197.5 ns.
+POWER_UP = {"release": 540.0, "first": 697.5, "rail": False}
+SHORT = {"release": 40.0, "first": 197.5, "rail": True}
+
+# run: start, and conversions as (code of the level, or None to keep the one before, and how each
+# is made)
+RUNS = {
+    "levels1": (POWER_UP, [(8, "level"), (40, "level")]),
+    "levels2": (SHORT, [(72, "level"), (104, "level")]),
+    "levels3": (SHORT, [(150, "level"), (184, "level")]),
+    "levels4": (SHORT, [(216, "level"), (248, "level")]),
+    "test": (SHORT, [(FULL_SCALE, "full scale"), (None, "test")]),
+    "reset": (SHORT, [(FULL_SCALE, "cut"), (None, "test after reset")]),
+}
+
+DECK = """* dclevels, {name} run: whole converter at 16 MHz from power-up
+.include netlist/sar_adc.spice
+.include netlist/sar_logic_cosim.spice
+
+* With XSPICE devices in the circuit ngspice tightens trtol from 7 to 1; 2 saves a quarter of
+* the CPU time and moved the figures of the events bench by under 1 %.
+.option xtrtol=2
+
+* supplies and bench references
+* Reset leaves every DAC plate floating, where no operating point exists, so the run starts from
+* zero with the supply ramping up.
+Vdd vdd 0 pwl(0 0 10n {{vdd}})
+Vvcm vcm_src 0 {{vcm}}
+Rvcm vcm_src vcm 5
+Vrefp refp_src 0 {{vrefp}}
+Rrefp refp_src vrefp 5
+Vrefn refn_src 0 {{vrefn}}
+Rrefn refn_src vrefn 5
+
+* clock, reset and test
+Vclk clk_src 0 pulse(0 {{vdd}} 10n 0.2n 0.2n 31.05n 62.5n)
+Rclk clk_src clk 50
+Vrst rst_src 0 pwl({reset})
+Rrst rst_src rst_n 50
+Vtest test_src 0 pwl({test})
+Rtest test_src test 50
+
+* input levels, each applied 400 ns before its conversion starts
+Vip vip_src 0 pwl({vip})
+Vin vin_src 0 pwl({vin})
+Rip vip_src vip 1k
+Rin vin_src vin 1k
+
+Xdut vdd 0 vip vin vcm vrefp vrefn clk rst_n test d0 d1 d2 d3 d4 d5 d6 d7 eoc sar_adc
+{rail}
+* code outputs load an estimated 10 fF of wiring each
+Cd0 d0 0 10f
+Cd1 d1 0 10f
+Cd2 d2 0 10f
+Cd3 d3 0 10f
+Cd4 d4 0 10f
+Cd5 d5 0 10f
+Cd6 d6 0 10f
+Cd7 d7 0 10f
+Ceoc eoc 0 10f
+
+.control
+save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(eoc) v(vdd) v(xdut.xp) v(xdut.xn)
+tran 0.2n {stop}n 0 2n uic
+
+meas tran vsupply find v(vdd) at=150n
+let vth = vsupply / 2
+compose starts values {starts}
+let n = 0
+repeat {count}
+  let tstart = starts[n]
+  let tread = tstart + {read}e-9
+  let code = 0
+  let weight = 1
+  foreach bit d0 d1 d2 d3 d4 d5 d6 d7
+    meas tran bitv find v($bit) at=$&tread
+    let code = code + weight * (bitv gt vth)
+    let weight = 2 * weight
+  end
+  meas tran eocv find v(eoc) at=$&tread
+  echo "code_{{$&n}} = $&code"
+  echo "eoc_{{$&n}} = $&eocv"
+
+  * comparator input just before each strobe of cycles 6 to 13
+  let cycle = 6
+  while cycle le 13
+    let tstrobe = tstart + cycle * 62.5e-9 + 31e-9
+    meas tran xp_level find v(xdut.xp) at=$&tstrobe
+    meas tran xn_level find v(xdut.xn) at=$&tstrobe
+    let x_input = xn_level - xp_level
+    echo "strobe_{{$&n}}_{{$&cycle}} = $&x_input"
+    let cycle = cycle + 1
+  end
+  let n = n + 1
+end
+echo "vsupply = $&vsupply"
+rusage time
+.endc
+.end
+"""
+
+
+def level(code):
+    """Differential input at the centre of a code."""
+    return (code - 127.5) * LSB
+
+
+def schedule(start, conversions):
+    """Start time of each conversion (ns) and the cycle-7 reset, if there is one."""
+    starts, reset = [], None
+    time = start["first"]
+    for _, kind in conversions:
+        if kind == "test after reset":
+            time = reset_start + AFTER_RESET
+        starts.append(time)
+        if kind == "cut":
+            reset_start = time
+            reset = time + RESET_AT
+        time += 16 * PERIOD
+    return starts, reset
+
+
+def pwl(points):
+    return " ".join(f"{time:g}n {value}" for time, value in points)
+
+
+def deck(name, start, conversions):
+    starts, reset = schedule(start, conversions)
+    release = start["release"]
+    reset_points = [(0, 0), (release, 0), (release + 0.2, "{vdd}")]
+    if reset is not None:
+        reset_points += [(reset, "{vdd}"), (reset + 0.2, 0),
+                         (reset + RESET_LENGTH, 0), (reset + RESET_LENGTH + 0.2, "{vdd}")]
+
+    # TEST is registered at cycle 0: high from 200 ns before the start to 500 ns after it, and
+    # after a reset from its release on
+    test_points = [(0, 0)]
+    for (code, kind), begin in zip(conversions, starts):
+        if kind == "test":
+            test_points += [(begin - 200, 0), (begin - 199.8, "{vdd}"), (begin + 500, "{vdd}"),
+                            (begin + 500.2, 0)]
+        if kind == "test after reset":
+            test_points += [(reset + RESET_LENGTH, 0), (reset + RESET_LENGTH + 0.2, "{vdd}")]
+
+    # Test mode ignores the input, so the level stays as it was.
+    plus, minus = [], []
+    previous = None
+    for index, ((code, kind), begin) in enumerate(zip(conversions, starts)):
+        value = previous if code is None else level(code)
+        if index == 0:
+            plus.append((0, f"{{vcm+{value / 2:g}}}"))
+            minus.append((0, f"{{vcm-{value / 2:g}}}"))
+        elif value != previous:
+            edge = begin - 400
+            plus += [(edge - 2, f"{{vcm+{previous / 2:g}}}"), (edge, f"{{vcm+{value / 2:g}}}")]
+            minus += [(edge - 2, f"{{vcm-{previous / 2:g}}}"), (edge, f"{{vcm-{value / 2:g}}}")]
+        previous = value
+
+    stop = starts[-1] + READ_AFTER + 10
+    rail = ""
+    if start["rail"]:
+        rail = "* the boost rail starts at its pumped level\n.ic v(xdut.vb)={vdd+vrefn}\n"
+    return DECK.format(name=name, rail=rail, reset=pwl(reset_points), test=pwl(test_points), vip=pwl(plus),
+                       vin=pwl(minus), stop=f"{stop:g}", starts=" ".join(f"{s:g}e-9" for s in starts),
+                       count=len(starts), read=f"{READ_AFTER:g}")
+
+
+def figures(texts):
+    """Codes against their levels, test-mode codes and the mid-scale step, from the runs' logs."""
+    worst, missing, result = 0, 0, {}
+    for name, (_, conversions) in RUNS.items():
+        names = [f"code_{n}" for n in range(len(conversions))] + [f"eoc_{n}" for n in range(len(conversions))]
+        found = subruns.figures(texts[name], names + ["vsupply"])
+        threshold = found["vsupply"] / 2
+        for n, (code, kind) in enumerate(conversions):
+            read = int(found[f"code_{n}"])
+            valid = found[f"eoc_{n}"] > threshold
+            # the cut conversion ends in the reset and flags no code by design
+            missing += not valid and kind != "cut"
+            if kind == "level":
+                error = abs(read - code) if valid else 255
+                worst = max(worst, error)
+                result[f"code_{code}"] = read
+            if kind == "full scale":
+                result["fullscale_code"] = read if valid else -1
+            if kind == "test":
+                result["testmode_code"] = read if valid else -1
+                result["mid_step_error_lsb"] = midstep.mid_step_error(midstep.read_strobes(texts[name], n))
+            if kind == "test after reset":
+                # without EOC the code is stale, and -1 stands for it, outside every code row
+                result["reset_code"] = read if valid else -1
+    result["reset_shift"] = 255
+    if result["reset_code"] >= 0 and result["testmode_code"] >= 0:
+        result["reset_shift"] = result["reset_code"] - result["testmode_code"]
+    result["eoc_missing"] = missing
+    result["max_error_lsb"] = worst
+    return result
+
+
+def main():
+    texts, problems = subruns.run_all({name: deck(name, start, conversions)
+                                       for name, (start, conversions) in RUNS.items()})
+    try:
+        result = figures(texts) if not problems else None
+    except ValueError as problem:
+        problems.append(str(problem))
+    if problems:
+        for problem in problems:
+            print(f"dclevels: {problem}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
