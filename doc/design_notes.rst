@@ -155,3 +155,31 @@ Yosys merges the hold registers of capacitors 7 and 8
 The lower plates of capacitors 7 and 8 are held over exactly the same cycles, and Yosys merged their
 break and make registers, which left the kit-cell timing bench looking for a register that did not
 exist. The sequencer now drives HL8 from the HL7 register by design.
+
+Whole-converter bench over its time limit
+-----------------------------------------
+
+The first ``dclevels`` on the new cells held eight levels, two test-mode conversions and the
+mid-conversion reset in one 11 us run. The DAC cells cost about 4.4 CPU minutes per simulated
+microsecond at tt, so that run would have taken close to 50 minutes. Split into three runs of four
+conversions side by side, each still passed the 20-minute limit and was stopped. ``dclevels`` is
+now a command bench of six runs of two conversions each. Only the first starts from a discharged
+circuit with the eight-cycle power-on reset; the others start with the boost rail at its pumped
+level. At tt each run takes 6 to 9 CPU minutes.
+
+Relative tolerance 1e-3 stops the converter
+-------------------------------------------
+
+To save CPU time we ran the power bench's whole-converter run at tt with reltol 1e-3 as well as
+1e-4. At 1e-3 it stopped on "timestep too small" 1.17 us into the run, so the converter benches
+keep 1e-4. The kit-cell sequencer alone ran at 1e-3 in 474 s against 933 s at 1e-4 (both with other
+runs sharing the machine), with 44.7 against 46.7 uW of supply power and the same code, and the
+``seqcells`` bench moved its least break-to-make time from 5.95 to 5.78 ns. Both kit-cell benches
+now set reltol 1e-3 in their own decks.
+
+Offset bench stopped at the strobe
+----------------------------------
+
+With the boost pump in the offset bench, the first run at tt stopped on "timestep too small" at
+VCM just after the strobe. The bench's VCM and VREFN sources had only their 5 Ohm source
+resistance. 100 pF of bench decoupling on each, as a reference would have, lets the run through.
