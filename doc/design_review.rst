@@ -26,7 +26,8 @@ Architecture findings
      - Every upper plate has two comparator-node switches, one to XP and one to XN
        (``dac_sampler``), so each comparator node stays on its own stack.
      - ``dclevels`` and ``testmode_code``; the logic bench rebuilds both stacks from the switch
-       outputs at every strobe.
+       outputs at every strobe; ``dac_step_direction`` in ``events`` checks the direction of every
+       step in transistors, and the planted fault that wires the bank to one side must fail it.
    * - 2
      - Crossbars driven by the last decision read +0.1 mV as code 146.
      - blocks every row
@@ -139,9 +140,10 @@ shortest simulation that could show it, where the part exists.
        0.4 V after step 1, so a model with one C_X may get the widths of codes 127 and 128
        wrong by about 0.3 LSB without any transistor row failing.
      - weak check
-     - The ``cx`` bench now measures the drop: 17 to 21 fF out of 58 to 61 fF single-ended,
-       at each corner. The model input and the code-width bench on the whole converter are not
-       built yet.
+     - The ``cx`` bench measures the drop: 17 to 21 fF out of 58 to 61 fF single-ended, at each
+       corner. The charge model takes the comparator node's charge as a table against both
+       inputs (``model/blocks.py``). The code-width bench on the whole converter is not built
+       yet.
      - ``comparator_cx_shift`` (own row, pending); the code-width comparison comes with the
        agreement bench (pending).
 
@@ -239,7 +241,8 @@ benches run at three corners. These findings came out of both readings.
        0.3 ns claim.
      - weak check
      - The gap is measured.
-     - ``events`` row ``top_gap`` at every corner, and the crossing runs (``doc/crossings.rst``).
+     - ``events`` row ``top_gap`` at every corner; the crossing target (``make crossings``) is
+       written but not run yet.
    * - 27
      - ``midconversion_reset`` reads the same code as the test-mode conversion, so it cannot
        tell a reset fault from offset.
