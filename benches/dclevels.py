@@ -4,8 +4,7 @@
 Each run is the whole converter with the co-simulated sequencer and holds two conversions. Four
 runs take two DC levels each, one takes a full-scale conversion and a test-mode conversion, and
 one a full-scale conversion cut by a reset in cycle 7 and the test-mode conversion after that
-reset. Test mode ignores the input, which stays at full scale there. Every run starts from
-power-up, so its first conversion is the first after the power-on reset.
+reset. Test mode ignores the input, which stays at full scale there.
 """
 
 import sys
@@ -22,21 +21,22 @@ RESET_AT = 442.5
 RESET_LENGTH = 50.0
 AFTER_RESET = 500.0 + 2 * PERIOD
 
-# RST_N must stay low for eight cycles after power-up while the boost rail charges. Every run does
-# exactly that: RST_N rises at 540 ns, the edge at 572.5 ns enters cycle 14 and conversion 0
-# starts at 697.5 ns. A run that started with only the reservoir charged read its first conversion
-# wrong at slow_cold, because the empty pump capacitors then drain the rail.
-POWER_UP = {"release": 540.0, "first": 697.5}
+# RST_N must stay low for eight cycles after power-up while the boost rail charges. The first run
+# does exactly that: RST_N rises at 540 ns, the edge at 572.5 ns enters cycle 14 and conversion 0
+# starts at 697.5 ns. The other runs start with the rail at its pumped level, as it stands after
+# such a reset, and release RST_N at 40 ns, so conversion 0 starts at 197.5 ns.
+POWER_UP = {"release": 540.0, "first": 697.5, "rail": False}
+SHORT = {"release": 40.0, "first": 197.5, "rail": True}
 
 # run: start, and conversions as (code of the level, or None to keep the one before, and how each
 # is made)
 RUNS = {
     "levels1": (POWER_UP, [(8, "level"), (40, "level")]),
-    "levels2": (POWER_UP, [(72, "level"), (104, "level")]),
-    "levels3": (POWER_UP, [(150, "level"), (184, "level")]),
-    "levels4": (POWER_UP, [(216, "level"), (248, "level")]),
-    "test": (POWER_UP, [(FULL_SCALE, "full scale"), (None, "test")]),
-    "reset": (POWER_UP, [(FULL_SCALE, "cut"), (None, "test after reset")]),
+    "levels2": (SHORT, [(72, "level"), (104, "level")]),
+    "levels3": (SHORT, [(150, "level"), (184, "level")]),
+    "levels4": (SHORT, [(216, "level"), (248, "level")]),
+    "test": (SHORT, [(FULL_SCALE, "full scale"), (None, "test")]),
+    "reset": (SHORT, [(FULL_SCALE, "cut"), (None, "test after reset")]),
 }
 
 DECK = """* dclevels, {name} run: whole converter at 16 MHz from power-up
@@ -73,7 +73,7 @@ Rip vip_src vip 1k
 Rin vin_src vin 1k
 
 Xdut vdd 0 vip vin vcm vrefp vrefn clk rst_n test d0 d1 d2 d3 d4 d5 d6 d7 eoc sar_adc
-
+{rail}
 * code outputs load an estimated 10 fF of wiring each
 Cd0 d0 0 10f
 Cd1 d1 0 10f
@@ -183,7 +183,10 @@ def deck(name, start, conversions):
         previous = value
 
     stop = starts[-1] + READ_AFTER + 10
-    return DECK.format(name=name, reset=pwl(reset_points), test=pwl(test_points), vip=pwl(plus),
+    rail = ""
+    if start["rail"]:
+        rail = "* the boost rail starts at its pumped level\n.ic v(xdut.vb)={vdd+vrefn}\n"
+    return DECK.format(name=name, rail=rail, reset=pwl(reset_points), test=pwl(test_points), vip=pwl(plus),
                        vin=pwl(minus), stop=f"{stop:g}", starts=" ".join(f"{s:g}e-9" for s in starts),
                        count=len(starts), read=f"{READ_AFTER:g}")
 

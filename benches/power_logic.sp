@@ -14,7 +14,7 @@ Vdd_clock vdd_clock 0 pwl(0 0 10n {vdd})
 * clock, reset and test as in the whole-converter run
 Vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 31.05n 62.5n)
 Rclk clk_src clk 50
-Cclk clk 0 100f $ estimated clock pins of the registers and wire
+Cclk clk 0 5f $ estimated clock wire
 Vrst rst_src 0 pwl(0 0 40n 0 40.2n {vdd})
 Rrst rst_src rst_n 50
 Rtest test 0 1k

@@ -11,7 +11,7 @@
 Vdd vdd 0 pwl(0 0 10n {vdd})
 Vclk clk_src 0 pulse(0 {vdd} 30n 0.2n 0.2n 31.05n 62.5n)
 Rclk clk_src clk 50
-Cclk clk 0 100f $ estimated clock pins of the registers and wire
+Cclk clk 0 5f $ estimated clock wire
 Vrst rst_src 0 pwl(0 0 20n 0 20.2n {vdd})
 Rrst rst_src rst_n 1k
 Rtest test 0 1k

@@ -16,8 +16,8 @@ Vrefp VREFP 0 {vrefp}
 Vrefn VREFN 0 {vrefn}
 
 * clock and phases for the boost pump
-Vclk clk_s 0 PULSE(0 {vdd} 0 0.2n 0.2n {period/2 - 0.2n} {period})
-Rclk clk_s CLK 50
+Vclk clk_s 0 PULSE(0 {vdd} 0 {edge} {edge} {period/2 - edge} {period})
+Rclk clk_s CLK 1k
 Cclk CLK 0 5f $ estimated clock wire
 Xphase VDD 0 CLK PH1 PH2 phase_gen
 Xpump VDD 0 VREFN PH1 PH2 VB boost_pump

@@ -163,12 +163,14 @@ The first ``dclevels`` on the new cells held eight levels, two test-mode convers
 mid-conversion reset in one 11 us run. The DAC cells cost about 4.4 CPU minutes per simulated
 microsecond at tt, so that run would have taken close to 50 minutes. Split into three runs of four
 conversions side by side, each still passed the 20-minute limit and was stopped. ``dclevels`` is
-now a command bench of six runs of two conversions each, and each run starts from power-up with the
-eight-cycle power-on reset. A first version started five of the runs with only the boost rail's
-reservoir charged and a short reset. In the CI run on a clean clone those runs read their first
-conversion wrong at slow_cold (72 as 0, 150 as 192, 216 as 255, the second conversions right),
-because the empty pump capacitors drained the rail on their first phases. That start was not a
-state the converter can be in, so every run now starts from a real power-up.
+now a command bench of six runs of two conversions each. Only the first starts from power-up with
+the eight-cycle power-on reset; the other five start with the boost rail's reservoir charged and a
+short reset. In the CI run on a clean clone those five read their first conversion wrong at
+slow_cold (72 as 0, 150 as 192, 216 as 255, the second conversions right), because the empty pump
+capacitors drained the rail on their first phases. That start is not a state the converter can be
+in. A version that starts every run from power-up takes about 12 CPU minutes a run, and on a
+machine shared with a CI run it hit the time-out before finishing, so it is not in place yet and
+``dc_levels`` is open at slow_cold.
 
 Relative tolerance 1e-3 stops the converter
 -------------------------------------------

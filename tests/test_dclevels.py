@@ -96,11 +96,11 @@ def test_a_missing_or_garbled_line_fails():
 
 def test_schedule_of_the_reset_run():
     starts, reset = dclevels.schedule(*dclevels.RUNS["reset"])
-    assert starts[0] == 697.5
+    assert starts[0] == 197.5
     # reset in cycle 7 of the cut conversion, and the next conversion two cycles after the edge
     # that follows its release
-    assert reset == pytest.approx(697.5 + 7 * 62.5 + 5)
-    assert starts[1] == pytest.approx(697.5 + 500 + 125)
+    assert reset == pytest.approx(197.5 + 7 * 62.5 + 5)
+    assert starts[1] == pytest.approx(197.5 + 500 + 125)
     first, _ = dclevels.schedule(*dclevels.RUNS["levels1"])
     assert first == [697.5, 1697.5]
     # every start sits on a rising clock edge (10 ns + n periods)

@@ -72,13 +72,13 @@ the change named in the row. A row marked open is on the pending list.
 | Row | Limit | tt | slow_cold | fast_hot | Run | State |
 |---|---|---|---|---|---|---|
 | `dc_levels_typical`: largest error of eight DC levels | 1 LSB | 1 | | | CI | met |
-| `dc_levels` | 1 LSB | 1 | see below | 1 | CI | see below |
+| `dc_levels` | 1 LSB | 1 | 72 | 1 | CI | open at slow_cold, see below |
 | `testmode_code` | 127 to 128 | 127 | 128 | 128 | CI | met |
 | `mid_scale_step`: DNL of codes 127 and 128 | 0.5 LSB | -0.02 | 0.13 | 0.55 | CI | open at fast_hot |
 | `midconversion_reset`, `_shift` | 127 to 128, 1 code | 127, 0 | 128, 0 | 127, -1 | CI | met |
 | `offset_3sigma`: mean plus 3 sigma, 20 samples | 9.4 mV | 6.2 | 39.7 | 15.4 | CI | open |
-| `supply_power`: analog run plus kit-cell sequencer run | 160 uW | 73.5 (26.9 + 46.7) | | | rerun | met |
-| `power_codes` | 1 LSB | 1 (101 for 100) | | | rerun | met |
+| `supply_power`: analog run plus kit-cell sequencer run | 160 uW | 73.5 (26.9 + 46.7) | | | rerun before the last hold-schedule change | met there; CI timed out |
+| `power_codes` | 1 LSB | 1 (101 for 100) | | | as above | met there |
 | `logic_bench`, `logic_reset` | 0 | 0, 0 | | | CI | met |
 | `dnl`, `missing_codes`, `enob`, `model_agreement` | | | | | | open, model bench not built |
 | `flow_routing`, `flow_setup_slack`, `flow_hold_slack` | | | | | | open, flow not run |
@@ -89,9 +89,9 @@ loaded by the gate area of the switch drivers. The figure above is the rerun at 
 both; CI runs the kit-cell half at 1e-3, which gave 44.7 uW instead of 46.7 uW.
 
 In the CI run the DC levels at slow_cold read 72 as 0, 150 as 192 and 216 as 255, each the first
-conversion of a run that started with only the boost rail's reservoir charged. Every run now
-starts from a real power-up (see `doc/design_notes.rst`); the result of that version is in the
-pending list. The offset bench at slow_cold found no threshold in 17 of 20 samples (the
+conversion of a run that started with only the boost rail's reservoir charged. A version that starts
+every run from a real power-up was written, but at about 12 CPU minutes a run it did not finish this
+session on a shared machine, so the bench keeps the short start and the row is open. The offset bench at slow_cold found no threshold in 17 of 20 samples (the
 comparator never changed its mind in the search range), and in one sample at fast_hot. It starts
 each trial with the boost rail at its pumped level but the pump capacitors empty, the same state
 that broke the first dclevels runs. It is open.
@@ -109,8 +109,13 @@ Rows of our own:
 | `preamp_gain` | at least 5 | 7.63 | 9.16 | 5.59 | CI | met |
 | `comparator_cx_shift` | 6.4 fF | -20.6 | -21.4 | -16.8 | CI | open |
 | `phase_gap`, `phase_gap_slow` | 0.4 ns, 1 ns | 2.45 | 2.72 | 2.75 | CI | met |
-| `dac_step_direction`, `plate_reset`, `injection_ab`, `oxide`, `x_settle`, `top_gap` | | | | | | see the pending list |
-| `sequencer_break_make`, `sequencer_late_makes` | 0.2 ns, 0 | | | | | see the pending list |
+| `dac_step_direction` | 0 steps | 0 | | | CI | met |
+| `plate_reset` | 10 mV | 93 | 62 | 131 | CI | open |
+| `injection_ab` | 0.1 LSB | 0.34 | 0.09 | 0.77 | CI | open |
+| `oxide` | 1.32 V | | | 1.60 | CI | open |
+| `x_settle` | 0.1 LSB | | 0.119 | | CI | open |
+| `top_gap` | 0.1 ns | 1.59 | 1.49 | 1.73 | CI | met |
+| `sequencer_break_make`, `sequencer_late_makes` | 0.2 ns, 0 | 5.78, 0 | stalls | | rerun at tt; CI timed out | open |
 
 The sizing table (`doc/sizing.rst`, model, no mismatch) chose a C_X trim of 11.3 um and a
 gain-setting capacitor of 15.3 um. It gives DNL of 0.41 to 0.46 LSB with no missing code at the
@@ -118,13 +123,15 @@ three corners and the two crossings of MIM and MOS corners, against a plan of 0.
 
 ## CPU time
 
-The CI run of commit 11e5d3a on 8 cores took about 70 minutes, over the 40-minute limit, while
-other runs shared the machine for part of it. Each converter run costs about 4.4 CPU minutes per
-simulated microsecond at tt.
+The CI run of commit 11e5d3a on 8 cores took over 80 minutes, over the 40-minute limit, while
+other runs of this session shared the machine for most of it, so its wall times are not a clean
+measure and the power and seqcells benches timed out in it. The CPU figures below are from single
+runs in the checkout. Each converter run costs about 4.4 CPU minutes per simulated microsecond at
+tt.
 
 | Bench | Runs | CPU per run |
 |---|---|---|
-| dclevels | 3 corners x 6 runs side by side | 7 to 9 min at tt (the version with a power-up in every run adds 0.5 us to five of them) |
+| dclevels | 3 corners x 6 runs side by side | 7 to 9 min at tt |
 | offset | 60 | about 1 min |
 | power | 2 side by side | 11.5 min (analog), 8 min (kit cells at 1e-3) |
 | seqcells | 3 | 17 min at tt (1e-3) |
