@@ -77,16 +77,16 @@ the change named in the row. A row marked open is on the pending list.
 | `mid_scale_step`: DNL of codes 127 and 128 | 0.5 LSB | -0.02 | 0.13 | 0.55 | CI | open at fast_hot |
 | `midconversion_reset`, `_shift` | 127 to 128, 1 code | 127, 0 | 128, 0 | 127, -1 | CI | met |
 | `offset_3sigma`: mean plus 3 sigma, 20 samples | 9.4 mV | 6.2 | 39.7 | 15.4 | CI | open |
-| `supply_power`: analog run plus kit-cell sequencer run | 160 uW | 73.5 (26.9 + 46.7) | | | rerun before the last hold-schedule change | met there; CI timed out |
-| `power_codes` | 1 LSB | 1 (101 for 100) | | | as above | met there |
+| `supply_power`: analog run plus kit-cell sequencer run | 160 uW | 72.5 (26.9 + 45.6) | | | rerun of the final commit (`signoff sim signoff/adc.toml power --corner tt`); CI timed out under the shared load | met |
+| `power_codes` | 1 LSB | 1 (101 for 100) | | | as above | met |
 | `logic_bench`, `logic_reset` | 0 | 0, 0 | | | CI | met |
 | `dnl`, `missing_codes`, `enob`, `model_agreement` | | | | | | open, model bench not built |
 | `flow_routing`, `flow_setup_slack`, `flow_hold_slack` | | | | | | open, flow not run |
 
 The supply power is the sum of two transistor runs made side by side: the analog blocks with the
 co-simulated sequencer, and the sequencer as kit cells alone on the decisions of the same code,
-loaded by the gate area of the switch drivers. The figure above is the rerun at reltol 1e-4 for
-both; CI runs the kit-cell half at 1e-3, which gave 44.7 uW instead of 46.7 uW.
+loaded by the gate area of the switch drivers. The kit-cell half runs at reltol 1e-3, which gave
+44.7 uW against 46.7 uW at 1e-4 in an earlier pair of runs.
 
 In the CI run the DC levels at slow_cold read 72 as 0, 150 as 192 and 216 as 255, each the first
 conversion of a run that started with only the boost rail's reservoir charged. A version that starts
@@ -133,7 +133,7 @@ tt.
 |---|---|---|
 | dclevels | 3 corners x 6 runs side by side | 7 to 9 min at tt |
 | offset | 60 | about 1 min |
-| power | 2 side by side | 11.5 min (analog), 8 min (kit cells at 1e-3) |
+| power | 2 side by side | 11.5 min (analog), 8 min (kit cells at 1e-3), 13 min of wall time together |
 | seqcells | 3 | 17 min at tt (1e-3) |
 | events | 3 + 1 for the planted fault | about 7 min |
 | settle, switch_res, plates, cx, phase, logic | 12 | seconds to 7 min |
