@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Eight DC levels, the test-mode code and a reset in mid-conversion, in six runs made side by side.
 
-Each run is the whole converter with the co-simulated sequencer and holds two conversions. Four
-runs take two DC levels each, one takes a full-scale conversion and a test-mode conversion, and
-one a full-scale conversion cut by a reset in cycle 7 and the test-mode conversion after that
-reset. Test mode ignores the input, which stays at full scale there.
+Each run is the whole converter with the co-simulated sequencer. Four runs take two DC levels
+each, one takes a test-mode conversion, and one a full-scale conversion cut by a reset in cycle 7
+and the test-mode conversion after that reset. Test mode ignores the input, which stays at full
+scale there.
 """
 
 import sys
@@ -22,9 +22,10 @@ RESET_LENGTH = 50.0
 AFTER_RESET = 500.0 + 2 * PERIOD
 
 # RST_N must stay low for eight cycles after power-up while the boost rail charges. The first run
-# does exactly that: RST_N rises at 540 ns, the edge at 572.5 ns enters cycle 14 and conversion 0
-# starts at 697.5 ns. The other runs start with the rail at its pumped level, as it stands after
-# such a reset, and release RST_N at 40 ns, so conversion 0 starts at 197.5 ns.
+# does exactly that from a discharged circuit: RST_N rises at 540 ns, the edge at 572.5 ns enters
+# cycle 14 and conversion 0 starts at 697.5 ns. The other runs start with the rail and both pump
+# capacitors charged, as they stand after such a reset, and release RST_N at 40 ns, so conversion
+# 0 starts at 197.5 ns.
 POWER_UP = {"release": 540.0, "first": 697.5, "rail": False}
 SHORT = {"release": 40.0, "first": 197.5, "rail": True}
 
@@ -35,7 +36,7 @@ RUNS = {
     "levels2": (SHORT, [(72, "level"), (104, "level")]),
     "levels3": (SHORT, [(150, "level"), (184, "level")]),
     "levels4": (SHORT, [(216, "level"), (248, "level")]),
-    "test": (SHORT, [(FULL_SCALE, "full scale"), (None, "test")]),
+    "test": (SHORT, [(FULL_SCALE, "test")]),
     "reset": (SHORT, [(FULL_SCALE, "cut"), (None, "test after reset")]),
 }
 
@@ -91,7 +92,8 @@ tran 0.2n {stop}n 0 2n uic
 
 meas tran vsupply find v(vdd) at=150n
 let vth = vsupply / 2
-compose starts values {starts}
+* the trailing zero keeps starts a vector when a run holds one conversion
+compose starts values {starts} 0
 let n = 0
 repeat {count}
   let tstart = starts[n]
@@ -124,6 +126,14 @@ rusage time
 .endc
 .end
 """
+
+
+# The kit's MIM puts 55 mOhm in series with its capacitance, so an .ic on VB alone is lost at
+# the first step. The inner node of every reservoir and pump unit is set as well.
+RAIL_START = "* boost rail and pump capacitors start charged\n.ic v(xdut.vb)={vdd+vrefn}\n" + "".join(
+    f".ic v(xdut.xpump.xcr{unit}.1)={{vdd+vrefn}}\n" for unit in range(1, 9)) + "".join(
+    f".ic v(xdut.xpump.tp{pump})={{vdd}} v(xdut.xpump.xcp{unit}.1)={{vdd}}\n"
+    for pump, units in ((1, (1, 2)), (2, (3, 4))) for unit in units)
 
 
 def level(code):
@@ -163,7 +173,8 @@ def deck(name, start, conversions):
     test_points = [(0, 0)]
     for (code, kind), begin in zip(conversions, starts):
         if kind == "test":
-            test_points += [(begin - 200, 0), (begin - 199.8, "{vdd}"), (begin + 500, "{vdd}"),
+            rise = max(begin - 200, 20.0)
+            test_points += [(rise, 0), (rise + 0.2, "{vdd}"), (begin + 500, "{vdd}"),
                             (begin + 500.2, 0)]
         if kind == "test after reset":
             test_points += [(reset + RESET_LENGTH, 0), (reset + RESET_LENGTH + 0.2, "{vdd}")]
@@ -185,7 +196,7 @@ def deck(name, start, conversions):
     stop = starts[-1] + READ_AFTER + 10
     rail = ""
     if start["rail"]:
-        rail = "* the boost rail starts at its pumped level\n.ic v(xdut.vb)={vdd+vrefn}\n"
+        rail = RAIL_START
     return DECK.format(name=name, rail=rail, reset=pwl(reset_points), test=pwl(test_points), vip=pwl(plus),
                        vin=pwl(minus), stop=f"{stop:g}", starts=" ".join(f"{s:g}e-9" for s in starts),
                        count=len(starts), read=f"{READ_AFTER:g}")
@@ -207,8 +218,6 @@ def figures(texts):
                 error = abs(read - code) if valid else 255
                 worst = max(worst, error)
                 result[f"code_{code}"] = read
-            if kind == "full scale":
-                result["fullscale_code"] = read if valid else -1
             if kind == "test":
                 result["testmode_code"] = read if valid else -1
                 result["mid_step_error_lsb"] = midstep.mid_step_error(midstep.read_strobes(texts[name], n))

@@ -8,7 +8,7 @@
 
 * supplies and bench references
 * Reset leaves every DAC plate floating, where no operating point exists, so the run starts from
-* zero with the supply ramping up (power-up), and the reset cycles clear the array.
+* zero with the supply ramping up, and the reset cycles clear the array.
 Vdd vdd 0 pwl(0 0 10n {vdd})
 Vvcm vcm_src 0 {vcm}
 Rvcm vcm_src vcm 5
@@ -20,8 +20,9 @@ Rrefn refn_src vrefn 5
 * clock, reset and test
 Vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 31.05n 62.5n)
 Rclk clk_src clk 50
-* RST_N stays low for eight cycles after power-up while the boost rail charges.
-Vrst rst_src 0 pwl(0 0 540n 0 540.2n {vdd})
+* The boost rail and pump capacitors start charged, as after the eight-cycle power-on reset, so
+* a short reset serves. The kit's MIM has 55 mOhm in series, so each unit's inner node is set too.
+Vrst rst_src 0 pwl(0 0 40n 0 40.2n {vdd})
 Rrst rst_src rst_n 50
 Rtest test 0 1k
 
@@ -33,6 +34,13 @@ Rip vip_src vip 1k
 Rin vin_src vin 1k
 
 Xdut vdd 0 vip vin vcm vrefp vrefn clk rst_n test d0 d1 d2 d3 d4 d5 d6 d7 eoc sar_adc
+.ic v(xdut.vb)={vdd+vrefn}
+.ic v(xdut.xpump.xcr1.1)={vdd+vrefn} v(xdut.xpump.xcr2.1)={vdd+vrefn}
+.ic v(xdut.xpump.xcr3.1)={vdd+vrefn} v(xdut.xpump.xcr4.1)={vdd+vrefn}
+.ic v(xdut.xpump.xcr5.1)={vdd+vrefn} v(xdut.xpump.xcr6.1)={vdd+vrefn}
+.ic v(xdut.xpump.xcr7.1)={vdd+vrefn} v(xdut.xpump.xcr8.1)={vdd+vrefn}
+.ic v(xdut.xpump.tp1)={vdd} v(xdut.xpump.xcp1.1)={vdd} v(xdut.xpump.xcp2.1)={vdd}
+.ic v(xdut.xpump.tp2)={vdd} v(xdut.xpump.xcp3.1)={vdd} v(xdut.xpump.xcp4.1)={vdd}
 
 * code outputs load an estimated 10 fF of wiring each
 Cd0 d0 0 10f
@@ -47,22 +55,22 @@ Ceoc eoc 0 10f
 
 .control
 save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(eoc) v(vdd) i(vdd)
-tran 0.2n 2.63u 0 2n uic
+tran 0.2n 2.12u 0 2n uic
 
 * The sequencer's outputs come from ideal bridges, so this supply carries the analog blocks alone.
-* The window is the 16 cycles from cycle 14 of the settling conversion (1572.5 ns) to cycle 14 of the
+* The window is the 16 cycles from cycle 14 of the settling conversion (1072.5 ns) to cycle 14 of the
 * measured one, the same part of a conversion that the kit-cell run measures after its reset.
-meas tran isupply avg i(vdd) from=1572.5n to=2572.5n
+meas tran isupply avg i(vdd) from=1072.5n to=2072.5n
 meas tran vsupply find v(vdd) at=150n
 let vth = vsupply / 2
 let code = 0
 let weight = 1
 foreach bit d0 d1 d2 d3 d4 d5 d6 d7
-  meas tran bitv find v($bit) at=2612.5n
+  meas tran bitv find v($bit) at=2112.5n
   let code = code + weight * (bitv gt vth)
   let weight = 2 * weight
 end
-meas tran eocv find v(eoc) at=2612.5n
+meas tran eocv find v(eoc) at=2112.5n
 let code_error = abs(code - 100)
 if eocv lt vth
   let code_error = 255

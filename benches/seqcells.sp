@@ -1,30 +1,33 @@
 * seqcells: sequencer as kit standard cells clocked by the phase generator, break-before-make over two conversions
 
 * The kit-cell sequencer is plain logic, and reltol 1e-3 moved the least break-to-make time by
-* 0.2 ns at tt for half the CPU time of 1e-4.
-.option reltol=1e-3
+* 0.2 ns at tt for half the CPU time of 1e-4. With KLU the operating point at slow_cold takes
+* seconds, where the default solver had not found it after two minutes. With the default ten
+* Newton iterations per step the run stopped at a CLK edge at slow_cold, and forty let it through.
+.option reltol=1e-3 klu itl4=40
 .include build/sar_logic/sar_logic_cells.spice
 
 * supply, clock, reset and test
-* The flip-flops have no defined state without reset, so the run starts from zero with the supply
-* ramping up and reset held low.
-Vdd vdd 0 pwl(0 0 10n {vdd})
-Vclk clk_src 0 pulse(0 {vdd} 30n 0.2n 0.2n 31.05n 62.5n)
+* The run starts from the operating point with reset held low, which sets every flip-flop. A supply
+* ramp from zero with uic wakes every cell at once near threshold inside one 2 ns step, and Newton
+* then stalls on CLK or RST_N (seen at tt and slow_cold). Power-up is covered by the converter benches.
+Vdd vdd 0 {vdd}
+Vclk clk_src 0 pulse(0 {vdd} 15n 0.2n 0.2n 31.05n 62.5n)
 Rclk clk_src clk 50
 Cclk clk 0 5f $ estimated clock wire
-Vrst rst_src 0 pwl(0 0 20n 0 20.2n {vdd})
+Vrst rst_src 0 pwl(0 0 5n 0 5.2n {vdd})
 Rrst rst_src rst_n 1k
 Rtest test 0 1k
 
 * decisions
-* The edge at 30 ns enters cycle 14, so conversion n (0, 1) enters cycle c at 155 ns + (c + 16n) * 62.5 ns.
+* The edge at 15 ns enters cycle 14, so conversion n (0, 1) enters cycle c at 140 ns + (c + 16n) * 62.5 ns.
 * DEC moves 40 ns into cycles 6 to 13, after the PH2 strobe, as the latch output would. The first
 * conversion plays 10110010 (code 178) and the second its complement 01001101 (code 77), so every
 * step takes both the straight and the crossed path.
-Vdec dec_src 0 pwl(0 0 570n 0 570.1n {vdd} 632.5n {vdd} 632.6n 0 695n 0 695.1n {vdd}
-+ 820n {vdd} 820.1n 0 945n 0 945.1n {vdd} 1007.5n {vdd} 1007.6n 0
-+ 1632.5n 0 1632.6n {vdd} 1695n {vdd} 1695.1n 0 1820n 0 1820.1n {vdd} 1945n {vdd} 1945.1n 0
-+ 2007.5n 0 2007.6n {vdd})
+Vdec dec_src 0 pwl(0 0 555n 0 555.1n {vdd} 617.5n {vdd} 617.6n 0 680n 0 680.1n {vdd}
++ 805n {vdd} 805.1n 0 930n 0 930.1n {vdd} 992.5n {vdd} 992.6n 0
++ 1617.5n 0 1617.6n {vdd} 1680n {vdd} 1680.1n 0 1805n 0 1805.1n {vdd} 1930n {vdd} 1930.1n 0
++ 1992.5n 0 1992.6n {vdd})
 Rdec dec_src dec 1k
 
 Xphase vdd 0 clk ph1 ph2 phase_gen
@@ -33,7 +36,7 @@ Xseq vdd 0 clk ph1 rst_n test dec trk flp top ce0 cs1 cs2 cs3 cs4 cs5 cs6 cs7
 + xx1 xx2 xx3 xx4 xx5 xx6 xx7 pen d0 d1 d2 d3 d4 d5 d6 d7 eoc sar_logic
 
 * clock loads
-Cph1 ph1 0 15f $ estimated wire, as in sar_adc
+Cph1 ph1 0 20f $ estimated wire, as in sar_adc
 Cph2 ph2 0 18f $ estimated latch clock gates (4 um) and wire
 
 * switch control loads: the first inverter of each driver in the blocks and its wire
@@ -57,13 +60,17 @@ save v(vdd) v(clk) v(ph1) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(eoc)
 foreach name $controls
   save v($name)
 end
+* RST and CHG are on over the same cycles, so Yosys keeps only registers 23 for both and drops 31.
 let flop = 0
 while flop lt 50
+  if flop eq 31
+    let flop = 32
+  end
   save v(xseq.break_q_$&flop) v(xseq.make_q_$&flop)
   let flop = flop + 1
 end
 
-tran 0.1n 2095n 0 2n uic
+tran 0.1n 2080n 0 2n
 set raw = $curplot
 
 * The state checks read a copy on a uniform 0.1 ns grid by index, and edges are timed on the raw points.
@@ -72,7 +79,7 @@ set grid = $curplot
 setplot $raw
 let step = 0.1n
 
-meas tran vsupply find v(vdd) at=25n
+meas tran vsupply find v(vdd) at=10n
 let half = vsupply / 2
 
 * Decision patterns, d0 = 1 then d1..d8
@@ -131,7 +138,7 @@ while edge le 33
   end
 
   * CLK and PH1 edges
-  let nominal = 30n + (edge - 1) * 62.5n
+  let nominal = 15n + (edge - 1) * 62.5n
   let window_start = nominal - 1n
   let window_end = nominal + 2n
   let clock_time = -1
@@ -197,6 +204,9 @@ while edge le 33
   * Break flops settle after CLK and must meet setup at PH1, make flops switch after PH1.
   let flop = 0
   while flop lt 50
+    if flop eq 31
+      let flop = 32
+    end
     let level_before = {$grid}.v(xseq.break_q_$&flop)[index_before] gt half
     let level_mid = {$grid}.v(xseq.break_q_$&flop)[index_mid] gt half
     let change = level_before ne level_mid
@@ -227,7 +237,7 @@ while edge le 33
 end
 
 * codes, read 40 ns into cycle 14 of each conversion
-compose read_at values 1070n 2070n
+compose read_at values 1055n 2055n
 compose expect_code values 178 77
 let code_error = 0
 let n = 0

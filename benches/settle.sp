@@ -106,6 +106,13 @@ save v(vb)
 save v(xladder.LB1) v(xladder.LB2) v(xladder.LB3) v(xladder.LB4) v(xladder.LB5) v(xladder.LB6) v(xladder.LB7) v(xladder.LB8)
 tran 50p 1450n 0 0.5n
 
+* the stop time, read on the raw points before linearize
+let stop_time = time[length(time) - 1]
+if stop_time lt 1449n
+  echo "settle: the transient stopped early"
+  quit 1
+end
+
 * capacitor voltages, A from VREFP and B from VREFN (B negative)
 let a1 = v(UA1) - v(xladder.LA1)
 let a2 = v(UA2) - v(xladder.LA2)
@@ -155,10 +162,6 @@ let t14 = 8*period
 let lsb = 3.125m
 * read 1.5 ns after a switch opens, when it is off and the next one is not yet on
 let settle = 1.5n
-if length(a1) < 1450n/grid
-  echo "settle: the transient stopped early"
-  quit 1
-end
 
 * reset residue just after RST opens; capacitor 1 has no reset, it charges over the same cycles
 let n = floor((t14 + 3*period + settle)/grid + 0.5)

@@ -82,7 +82,10 @@ after a reset switch closes on a plate at 0.2 or 1.0 V while its other side is a
 Switches with one side on VCM (RST, HLk, TOP) take their gate from a rail VB = VDD + VREFN, made
 by ``boost_pump`` from PH1 and PH2 on a 16 pF reservoir. Each of these controls has a cascoded
 level shifter and an inverter between VREFN and VB, so its gates swing from VREFN (open) to VB
-(closed). A gate at VB is within VDD of every node from 0.2 to 1.0 V and gives VDD - 0.4 V of
+(closed). The two inputs of each level shifter come from a pair of cross-coupled NAND gates whose
+outputs rise together and fall slowly, each only after the other has risen. One input NMOS then
+always holds its side of the latch, which keeps the latch nodes from being pulled below VREFN by
+the turn-off charge while both sides would otherwise float. A gate at VB is within VDD of every node from 0.2 to 1.0 V and gives VDD - 0.4 V of
 drive from the VCM side. A bootstrapped switch keeps its gate-source voltage whatever the plate
 voltage, so its channel charge is the same on the A and the B side and lands as common mode.
 

@@ -163,14 +163,14 @@ The first ``dclevels`` on the new cells held eight levels, two test-mode convers
 mid-conversion reset in one 11 us run. The DAC cells cost about 4.4 CPU minutes per simulated
 microsecond at tt, so that run would have taken close to 50 minutes. Split into three runs of four
 conversions side by side, each still passed the 20-minute limit and was stopped. ``dclevels`` is
-now a command bench of six runs of two conversions each. Only the first starts from power-up with
+now a command bench of six runs, five of two conversions and the test-mode run of one. Only the first starts from power-up with
 the eight-cycle power-on reset; the other five start with the boost rail's reservoir charged and a
 short reset. In the CI run on a clean clone those five read their first conversion wrong at
-slow_cold (72 as 0, 150 as 192, 216 as 255, the second conversions right), because the empty pump
-capacitors drained the rail on their first phases. That start is not a state the converter can be
-in. A version that starts every run from power-up takes about 12 CPU minutes a run, and on a
-machine shared with a CI run it hit the time-out before finishing, so it is not in place yet and
-``dc_levels`` is open at slow_cold.
+slow_cold (72 as 0, 150 as 192, 216 as 255, the second conversions right). We first put this down
+to the empty pump capacitors, but the cause was the rail's initial condition, which never took
+(see "An initial condition on a MIM terminal is lost"). A version that starts every run from
+power-up takes about 12 CPU minutes a run, and on a machine shared with a CI run it hit the
+time-out before finishing, so the short start stays, now with the rail really charged.
 
 Relative tolerance 1e-3 stops the converter
 -------------------------------------------
@@ -188,3 +188,101 @@ Offset bench stopped at the strobe
 With the boost pump in the offset bench, the first run at tt stopped on "timestep too small" at
 VCM just after the strobe. The bench's VCM and VREFN sources had only their 5 Ohm source
 resistance. 100 pF of bench decoupling on each, as a reference would have, lets the run through.
+
+An initial condition on a MIM terminal is lost
+----------------------------------------------
+
+The short-start ``dclevels`` runs set the boost rail to VDD + VREFN with ``.ic v(xdut.vb)``, but
+VB read 5 mV after the first time step and then charged from the pump over about 300 ns. The
+kit's ``cap_cmim`` puts 55 mOhm in series with its capacitance, and with ``uic`` the inner node
+starts at zero, so the series resistor pulls the terminal down at once. This, not the pump
+capacitors, is why the first conversion of those runs read wrong at slow_cold (72 as 0): the
+first step moved XN - XP by 0.15 V instead of about 0.37 V. The runs now also set the inner node
+(``.1``) of every reservoir and pump unit, and the same run then read 71 for 72 at slow_cold with
+the rail at 1.28 V from the first step. The power bench's converter run starts the same way. A
+bench that starts from an operating point is not affected, because the operating point holds the
+terminal and the inner node follows it.
+
+Delay stage in the boost pump overstressed the bottom-plate driver
+------------------------------------------------------------------
+
+The events bench read 1.60 V gate-drain at fast_hot on the pump's bottom-plate drivers. The
+0.5 um delay stage of each phase buffer coupled the fast edge at its input through its large
+gate-drain capacitance and lifted its output 0.28 V past the rail. Three minimum inverters now give
+about the same delay (0.19 ns against 0.21 ns to PH1D at fast_hot) without that overshoot.
+
+Level shifters released both sides at once
+------------------------------------------
+
+The VREFN..VB level shifters of TOP, RST and HL1 to HL8 took their two inputs from plain
+inverters, so both input NMOS were off for a moment at each edge. Their turn-off charge and the
+gate charge of the cross-coupled PMOS then pulled a latch node up to 0.2 V below VREFN, and the
+first output inverter saw 1.50 V at fast_hot. The inputs now come from cross-coupled NAND gates
+that fall slowly and only after the other input has risen, and those devices stay below 1.37 V.
+
+Share-switch boost pulled its light terminal below VSS
+------------------------------------------------------
+
+At turn-on the 0.5/0.13 um pass PMOS of the share-switch bootstrap took the switch's gate charge
+from the floating boost capacitor so fast that the light terminal went 0.24 V below VSS, and two
+devices saw 1.57 V at fast_hot. A 0.3/0.3 um pass PMOS lets the recharge device hold its node
+while the gate rises. The devices stay at 1.39 V and the switch gate reaches 90 % about 1 ns later
+at fast_hot.
+
+Oxide row level with its limit
+------------------------------
+
+After the three fixes above the events bench reads 1.405 V at fast_hot against the row's 1.32 V.
+That limit equals the fast_hot supply, and the pump's VDD-domain logic, its bottom-plate switches
+and the full-VDD bootstrap devices sit at exactly VDD in steady state, so every edge adds a few
+mV of gate-drain coupling above the limit. No resizing makes the row pass. It needs the pump's
+logic in a VREFN..VDD domain with a new drive for the bottom-plate switches, and a share boost
+below VDD, which works against the share switch's resistance at slow_cold. The row stays open.
+
+Phase generator stalls without wiring on its inner nodes
+--------------------------------------------------------
+
+The ``settle`` run at tt stopped on "timestep too small" on the phase generator's CLKB, 2.8 ns
+after a rising CLK edge as PH2 starts to fall, and the kit-cell ``seqcells`` run stopped on CLK in
+the same way. The inner nodes of ``phase_gen`` had only device capacitance. Each now carries 1 fF
+of estimated wiring, and ``settle`` at tt then ran through.
+
+Kit-cell sequencer stalls in the supply ramp
+--------------------------------------------
+
+With the supply ramped from zero under ``uic``, every cell of the kit-cell sequencer wakes near
+its threshold within one 2 ns step, and Newton then failed even at 1e-21 s steps. The ``seqcells``
+run now starts from the operating point with reset held low, which sets every flip-flop, and KLU
+finds that operating point at slow_cold in seconds. Power-up is covered by the converter benches.
+
+Yosys merges the RST and CHG registers
+--------------------------------------
+
+RST and CHG are on over the same cycles, so Yosys keeps one pair of registers for both and drops
+the other, as it did for HL7 and HL8. The ``seqcells`` timing loop then looked up registers that do
+not exist and counted ten lost edges. It now skips the merged register.
+
+Settle bench missed its own early stop
+--------------------------------------
+
+The check for a transient that stopped early ran after ``linearize`` and never fired, so a run
+that stopped at 65 ns still printed figures, including a share error of zero. It now reads the
+last raw time point.
+
+Offset bench failed its operating point at slow_cold
+----------------------------------------------------
+
+Every offset trial at slow_cold stopped before its first time point, and the bisection, reading no
+decision, ran to the end of its range. Those were the samples "without a threshold". The deck
+solved its start with the strongarm evaluating and nothing to choose its state, and the phase
+generator and pump logic started from a zero guess. It now holds the strongarm and the SR latch
+on a decision with ``.ic`` and gives the logic nodes of the phase generator and the pump their
+levels with ``.nodeset``.
+
+Offset bench stopped as PH1 fell at fast_hot
+--------------------------------------------
+
+One trial in five at fast_hot stopped on "timestep too small", reported at VCM, 2.7 ns after the
+falling clock edge. A 0.5 ns step ran into the PH1 edge there and Newton never recovered, with or
+without the 100 pF on VCM. The deck now holds the step to 0.25 ns, and all 60 runs complete with
+the same figures at tt and slow_cold as before.

@@ -27,7 +27,9 @@ Architecture findings
        (``dac_sampler``), so each comparator node stays on its own stack.
      - ``dclevels`` and ``testmode_code``; the logic bench rebuilds both stacks from the switch
        outputs at every strobe; ``dac_step_direction`` in ``events`` checks the direction of every
-       step in transistors, and the planted fault that wires the bank to one side must fail it.
+       step in transistors, and ``bank_wiring`` in ``bank`` checks which comparator node each bank
+       switch joins. The planted fault that wires the bank to one side must fail ``bank_wiring``,
+       the cheaper of the two rows that it moves.
    * - 2
      - Crossbars driven by the last decision read +0.1 mV as code 146.
      - blocks every row

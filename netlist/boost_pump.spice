@@ -44,15 +44,25 @@ XMTH1 VB TV1 TP1 VB sg13_lv_pmos w=8u l=0.13u ng=2
 XMTH2 VB TV2 TP2 VB sg13_lv_pmos w=8u l=0.13u ng=2
 
 * Phase buffers. The level shifters take the phases after two stages, the bottom plates after
-* four, with a 0.5 um stage for delay, and the top switches from VDD after seven. So a top switch
-* onto VB opens before its bottom plate falls, and a top switch from VDD closes only after its
-* bottom plate is down and opens before the plate lifts again.
+* six, and the top switches from VDD after nine. So a top switch onto VB opens before its bottom
+* plate falls, and a top switch from VDD closes only after its bottom plate is down and opens
+* before the plate lifts again. The delay before the bottom plates is three small inverters
+* (A3, A8, A9). A single 0.5 um stage there coupled its input edge through its large gate-drain
+* capacitance and lifted its output 0.28 V past the rail at fast_hot, which put the bottom-plate
+* driver at 1.6 V.
 XMA1N PH1B PH1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMA1P PH1B PH1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMA2N PH1C PH1B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMA2P PH1C PH1B VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XMA3N PH1X PH1C VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
-XMA3P PH1X PH1C VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
+* half width, so that the level shifter sees a slower edge
+XMA2N PH1C PH1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMA2P PH1C PH1B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* delay, minimum devices
+XMA3N PH1Y PH1C VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMA3P PH1Y PH1C VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMA8N PH1Z PH1Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMA8P PH1Z PH1Y VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+* drives the bottom-plate stage, wide enough to hold PH1X against its gate-drain charge
+XMA9N PH1X PH1Z VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMA9P PH1X PH1Z VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMA4N PH1D PH1X VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMA4P PH1D PH1X VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMA5N PH1E PH1D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -64,10 +74,17 @@ XMA7N TG1 PH1F VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMA7P TG1 PH1F VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 XMB1N PH2B PH2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMB1P PH2B PH2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMB2N PH2C PH2B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMB2P PH2C PH2B VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XMB3N PH2X PH2C VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
-XMB3P PH2X PH2C VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
+* half width, so that the level shifter sees a slower edge
+XMB2N PH2C PH2B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMB2P PH2C PH2B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* delay, minimum devices
+XMB3N PH2Y PH2C VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMB3P PH2Y PH2C VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMB8N PH2Z PH2Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMB8P PH2Z PH2Y VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+* drives the bottom-plate stage, wide enough to hold PH2X against its gate-drain charge
+XMB9N PH2X PH2Z VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMB9P PH2X PH2Z VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMB4N PH2D PH2X VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMB4P PH2D PH2X VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMB5N PH2E PH2D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

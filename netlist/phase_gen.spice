@@ -42,4 +42,18 @@ XMB5P B4 B3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMB5N B4 B3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMB6P PH2 B4 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
 XMB6N PH2 B4 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+* Estimated wiring on the inner nodes. Without it the gates switch on their device capacitance
+* alone, and ngspice stalled on CLKB at a CLK edge.
+Cw_clkb CLKB VSS 1f
+Cw_clkd CLKD VSS 1f
+Cw_na1 NA1 VSS 1f
+Cw_nb1 NB1 VSS 1f
+Cw_a1 A1 VSS 1f
+Cw_a2 A2 VSS 1f
+Cw_a3 A3 VSS 1f
+Cw_a4 A4 VSS 1f
+Cw_b1 B1 VSS 1f
+Cw_b2 B2 VSS 1f
+Cw_b3 B3 VSS 1f
+Cw_b4 B4 VSS 1f
 .ends phase_gen

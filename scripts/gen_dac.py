@@ -5,8 +5,9 @@ from pathlib import Path
 
 NETLIST = Path(__file__).resolve().parent.parent / "netlist"
 
-# chosen from the table of scripts/size_dac.py (doc/sizing.rst)
-CXTRIM_W = 11.3
+# The gain capacitor is from the table of scripts/size_dac.py. The trim is 0.6 um below the
+# table's choice, where the transistor mid-scale step holds at every corner (doc/sizing.rst).
+CXTRIM_W = 10.7
 CG_W = 15.3
 
 STEPS = 8
@@ -116,6 +117,32 @@ def logic_driver(net, control, source=None):
     net.add()
 
 
+def slow_nand(net, name, out, first, second):
+    """NAND of FIRST and SECOND whose output falls slowly, through a 0.3/0.5 um device on SECOND.
+
+    The slow fall lets the input NMOS it drives turn off gently, so its channel charge leaves
+    through the side that is already being pulled the other way.
+    """
+    net.pmos(f"{name}A", out, first, "VDD", 1.0, 0.13)
+    net.pmos(f"{name}B", out, second, "VDD", 1.0, 0.13)
+    net.nmos(f"{name}S", out, second, f"{name}_M", 0.3, 0.5)
+    net.nmos(f"{name}F", f"{name}_M", first, "VSS", 0.5, 0.13)
+    net.add(f"Cw_{name}_M {name}_M VSS 0.5f")
+
+
+def level_shifter_inputs(net, n):
+    """Inputs P and N of the level shifter, each rising at once and falling only after the other has risen.
+
+    So one input NMOS always holds its side while the other side moves. With two plain inverters
+    both sides were briefly released, and the turn-off charge of the input NMOS and the gate charge
+    of the cross-coupled PMOS pulled OA or OB as far as 0.2 V below VREFN at fast_hot, which put the
+    cross-coupled PMOS and the first output inverter near 1.5 V.
+    """
+    net.inverter(f"{n}_I0", f"{n}_B", n, 0.5, 1.0)
+    slow_nand(net, f"{n}_GP", f"{n}_P", f"{n}_B", f"{n}_N")
+    slow_nand(net, f"{n}_GN", f"{n}_N", n, f"{n}_P")
+
+
 def boosted_driver(net, control, load_ff, count):
     """Gate line CTRL_V between VREFN (open) and VB (closed) for switches with one side on VCM.
 
@@ -129,8 +156,7 @@ def boosted_driver(net, control, load_ff, count):
     w_open = max(0.5, round(total / DRIVER_FF_PER_UM * 4) / 2)
     w_close = max(0.5, w_open / 2)
     net.comment(f"{n} boosted driver, {total:.0f} fF on {n}_V")
-    net.inverter(f"{n}_I1", f"{n}_N", n, 0.5, 1.0)
-    net.inverter(f"{n}_I2", f"{n}_P", f"{n}_N", 0.5, 1.0)
+    level_shifter_inputs(net, n)
     level_shifter(net, n)
     net.inverter(f"{n}_O1", f"{n}_X", f"{n}_OB", 0.5, max(1.0, w_open), low="VREFN", high="VB")
     net.inverter(f"{n}_O2", f"{n}_V", f"{n}_X", w_open, w_close * 2 if w_close * 2 < w_open else w_close,
@@ -207,8 +233,10 @@ def share_switch(net, name, ride, other, control, size):
     net.nmos(f"{n}_K", g, "VDD", q, 1.0, 0.13)
     net.nmos(f"{n}_D", q, f"{c}_N", "VSS", 1.0, 0.13)
     # pass device and its gate, started by S and then held on N by H; the gate of T is the only
-    # load of U, S and H, so they are minimum devices
-    net.pmos(f"{n}_T", g, z, p, 0.5, 0.13, bulk=p)
+    # load of U, S and H, so they are minimum devices. T is weak (0.3/0.3 um) so that C still
+    # holds P near VDD while the gate rises and F can bring N along; a 0.5/0.13 um T drew the
+    # gate charge from the floating boost capacitor and pulled N and Z 0.24 V below VSS.
+    net.pmos(f"{n}_T", g, z, p, 0.3, 0.3, bulk=p)
     net.pmos(f"{n}_U", z, c, "VDD", 0.3, 0.13)
     net.nmos(f"{n}_S", z, c, bn, 0.3, 0.13)
     net.nmos(f"{n}_H", z, g, bn, 0.3, 0.13)

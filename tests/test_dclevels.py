@@ -25,7 +25,7 @@ def right_codes():
         "levels2": log([72, 104]),
         "levels3": log([150, 184]),
         "levels4": log([216, 248]),
-        "test": log([248, 127]),
+        "test": log([127]),
         "reset": log([0, 128]),
     }
 
@@ -61,13 +61,13 @@ def test_worst_taken_over_runs_in_both_orders():
     assert dclevels.figures(texts)["max_error_lsb"] == 2
 
 
-def test_the_full_scale_and_cut_conversions_are_not_levels():
+def test_the_cut_and_test_conversions_are_not_levels():
     texts = right_codes()
-    texts["test"] = log([200, 127])
+    texts["test"] = log([120])
     texts["reset"] = log([3, 128])
     result = dclevels.figures(texts)
     assert result["max_error_lsb"] == 0
-    assert result["fullscale_code"] == 200
+    assert result["testmode_code"] == 120
 
 
 def test_missing_eoc_counts_as_full_scale_and_stale_reset_code():
@@ -89,7 +89,7 @@ def test_a_missing_or_garbled_line_fails():
     with pytest.raises(ValueError):
         dclevels.figures(texts)
     texts = right_codes()
-    texts["test"] = texts["test"].replace("strobe_1_9 = -0.1", "strobe_1_9 = x")
+    texts["test"] = texts["test"].replace("strobe_0_9 = -0.1", "strobe_0_9 = x")
     with pytest.raises(ValueError):
         dclevels.figures(texts)
 
@@ -103,6 +103,8 @@ def test_schedule_of_the_reset_run():
     assert starts[1] == pytest.approx(197.5 + 500 + 125)
     first, _ = dclevels.schedule(*dclevels.RUNS["levels1"])
     assert first == [697.5, 1697.5]
+    test, _ = dclevels.schedule(*dclevels.RUNS["test"])
+    assert test == [197.5]
     # every start sits on a rising clock edge (10 ns + n periods)
     for start in starts + first:
         assert (start - 10) / 62.5 == pytest.approx(round((start - 10) / 62.5))
