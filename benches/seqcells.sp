@@ -2,9 +2,10 @@
 
 * The kit-cell sequencer is plain logic, and reltol 1e-3 moved the least break-to-make time by
 * 0.2 ns at tt for half the CPU time of 1e-4. With KLU the operating point at slow_cold takes
-* seconds, where the default solver had not found it after two minutes. With the default ten
-* Newton iterations per step the run stopped at a CLK edge at slow_cold, and forty let it through.
-.option reltol=1e-3 klu itl4=40
+* seconds, where the default solver had not found it after two minutes. With gear the run at
+* slow_cold stopped on "timestep too small" at CLK edges after 50 to 740 ns, whatever the clock
+* edge, clock load, gmin, absolute tolerances or Newton limit. Trapezoidal integration runs through.
+.option reltol=1e-3 klu itl4=40 method=trap
 .include build/sar_logic/sar_logic_cells.spice
 
 * supply, clock, reset and test
