@@ -1,31 +1,30 @@
 * power, sequencer part: the kit-cell sequencer alone on the decisions of code 100
 
 * The kit-cell sequencer is plain logic, and reltol 1e-3 moved the least break-to-make time by
-* 0.2 ns at tt for half the CPU time of 1e-4.
-.option reltol=1e-3
+* 0.2 ns at tt for half the CPU time of 1e-4. KLU finds the operating point in seconds.
+.option reltol=1e-3 klu itl4=40
 .include build/sar_logic/sar_logic_cells.spice
 
 * supplies
 * The phase generator belongs to the analog part and has a supply of its own here, so that only
-* the sequencer's current is measured. The run starts from zero with reset held low.
-Vdd vdd 0 pwl(0 0 10n {vdd})
-Vdd_clock vdd_clock 0 pwl(0 0 10n {vdd})
+* the sequencer's current is measured. The run starts from the operating point with reset held
+* low, which sets every flip-flop, as the seqcells bench does.
+Vdd vdd 0 {vdd}
+Vdd_clock vdd_clock 0 {vdd}
 
-* clock, reset and test as in the whole-converter run
-Vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 31.05n 62.5n)
-Rclk clk_src clk 50
+* Clock, reset and test as in the whole-converter run, straight from the bench sources. Behind a
+* series resistor the run stopped on "timestep too small" on RST_N at tt.
+Vclk clk 0 pulse(0 {vdd} 10n 0.2n 0.2n 31.05n 62.5n)
 Cclk clk 0 5f $ estimated clock wire
-Vrst rst_src 0 pwl(0 0 40n 0 40.2n {vdd})
-Rrst rst_src rst_n 50
-Rtest test 0 1k
+Vrst rst_n 0 pwl(0 0 40n 0 40.2n {vdd})
+Vtest test 0 0
 
 * decisions of code 100 (01100100)
 * The edge at 72.5 ns enters cycle 14 and the conversion starts at 197.5 ns. DEC moves 40 ns into
 * cycles 6 to 13, after the strobe, as the latch output would, and d_k is taken at the end of
 * cycle 5 + k.
-Vdec dec_src 0 pwl(0 0 675n 0 675.1n {vdd} 800n {vdd} 800.1n 0 925n 0 925.1n {vdd}
+Vdec dec 0 pwl(0 0 675n 0 675.1n {vdd} 800n {vdd} 800.1n 0 925n 0 925.1n {vdd}
 + 987.5n {vdd} 987.6n 0)
-Rdec dec_src dec 1k
 
 Xphase vdd_clock 0 clk ph1 ph2 phase_gen
 Xseq vdd 0 clk ph1 rst_n test dec trk flp top ce0 cs1 cs2 cs3 cs4 cs5 cs6 cs7
@@ -52,7 +51,7 @@ Ceoc eoc 0 10f $ estimated wire
 
 .control
 save v(vdd) i(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(eoc)
-tran 0.2n 1.12u 0 2n uic
+tran 0.2n 1.12u 0 2n
 
 * one conversion period, cycle 14 of the reset (72.5 ns) to cycle 14 of the conversion
 meas tran isupply avg i(vdd) from=72.5n to=1072.5n

@@ -2,10 +2,8 @@
 
 * The kit-cell sequencer is plain logic, and reltol 1e-3 moved the least break-to-make time by
 * 0.2 ns at tt for half the CPU time of 1e-4. With KLU the operating point at slow_cold takes
-* seconds, where the default solver had not found it after two minutes. With gear the run at
-* slow_cold stopped on "timestep too small" at CLK edges after 50 to 740 ns, whatever the clock
-* edge, clock load, gmin, absolute tolerances or Newton limit. Trapezoidal integration runs through.
-.option reltol=1e-3 klu itl4=40 method=trap
+* seconds, where the default solver had not found it after two minutes.
+.option reltol=1e-3 klu itl4=40
 .include build/sar_logic/sar_logic_cells.spice
 
 * supply, clock, reset and test
@@ -13,23 +11,22 @@
 * ramp from zero with uic wakes every cell at once near threshold inside one 2 ns step, and Newton
 * then stalls on CLK or RST_N (seen at tt and slow_cold). Power-up is covered by the converter benches.
 Vdd vdd 0 {vdd}
-Vclk clk_src 0 pulse(0 {vdd} 15n 0.2n 0.2n 31.05n 62.5n)
-Rclk clk_src clk 50
+* The inputs come straight from the bench sources. Behind a series resistor the run stopped on
+* "timestep too small" on CLK or RST_N at slow_cold, somewhere between 50 ns and 1.5 us.
+Vclk clk 0 pulse(0 {vdd} 15n 0.2n 0.2n 31.05n 62.5n)
 Cclk clk 0 5f $ estimated clock wire
-Vrst rst_src 0 pwl(0 0 5n 0 5.2n {vdd})
-Rrst rst_src rst_n 1k
-Rtest test 0 1k
+Vrst rst_n 0 pwl(0 0 5n 0 5.2n {vdd})
+Vtest test 0 0
 
 * decisions
 * The edge at 15 ns enters cycle 14, so conversion n (0, 1) enters cycle c at 140 ns + (c + 16n) * 62.5 ns.
 * DEC moves 40 ns into cycles 6 to 13, after the PH2 strobe, as the latch output would. The first
 * conversion plays 10110010 (code 178) and the second its complement 01001101 (code 77), so every
 * step takes both the straight and the crossed path.
-Vdec dec_src 0 pwl(0 0 555n 0 555.1n {vdd} 617.5n {vdd} 617.6n 0 680n 0 680.1n {vdd}
+Vdec dec 0 pwl(0 0 555n 0 555.1n {vdd} 617.5n {vdd} 617.6n 0 680n 0 680.1n {vdd}
 + 805n {vdd} 805.1n 0 930n 0 930.1n {vdd} 992.5n {vdd} 992.6n 0
 + 1617.5n 0 1617.6n {vdd} 1680n {vdd} 1680.1n 0 1805n 0 1805.1n {vdd} 1930n {vdd} 1930.1n 0
 + 1992.5n 0 1992.6n {vdd})
-Rdec dec_src dec 1k
 
 Xphase vdd 0 clk ph1 ph2 phase_gen
 Xseq vdd 0 clk ph1 rst_n test dec trk flp top ce0 cs1 cs2 cs3 cs4 cs5 cs6 cs7

@@ -286,3 +286,14 @@ One trial in five at fast_hot stopped on "timestep too small", reported at VCM, 
 falling clock edge. A 0.5 ns step ran into the PH1 edge there and Newton never recovered, with or
 without the 100 pF on VCM. The deck now holds the step to 0.25 ns, and all 60 runs complete with
 the same figures at tt and slow_cold as before.
+
+Kit-cell sequencer stalls at CLK edges at slow_cold
+---------------------------------------------------
+
+Even from its operating point the ``seqcells`` run at slow_cold stopped on "timestep too small" at
+a CLK edge, at a different edge each time (between 50 ns and 1.5 us), and the node named was CLK or
+RST_N, the two inputs that the bench drove through a series resistor. Larger clock wiring, slower
+clock edges, a higher gmin, looser absolute tolerances, forty Newton iterations per step and
+trapezoidal integration each moved the stop but none removed it. With the inputs taken straight
+from the bench sources and forty Newton iterations per step, the whole run at slow_cold went
+through with the right codes.

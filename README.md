@@ -65,78 +65,86 @@ figure here comes from an extracted layout, and the converter is not signed off.
 ## Results
 
 Figures are from the schematic with estimated plate and wire loads; none comes from the model or
-from an extracted layout. "CI" is the run of `bash .ci/run` on a clean clone of commit 11e5d3a on
-2026-12-25; "rerun" is `signoff sim signoff/adc.toml BENCH` in the checkout on the same day, after
-the change named in the row. A row marked open is on the pending list.
+from an extracted layout. "CI" is the run of `bash .ci/run` on a clean clone of commit 003ac21 on
+2026-12-25 (HOME empty, 57 minutes on 8 cores). "rerun" is `signoff sim signoff/adc.toml BENCH`
+in the checkout on the same day, after the change named in the row; the final commit differs from
+003ac21 only in the two kit-cell decks (`seqcells`, the sequencer half of `power`), the pending
+list and the documents. A row marked open is on the pending list.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run | State |
 |---|---|---|---|---|---|---|
 | `dc_levels_typical`: largest error of eight DC levels | 1 LSB | 1 | | | CI | met |
-| `dc_levels` | 1 LSB | 1 | 72 | 1 | CI | open at slow_cold, see below |
-| `testmode_code` | 127 to 128 | 127 | 128 | 128 | CI | met |
-| `mid_scale_step`: DNL of codes 127 and 128 | 0.5 LSB | -0.02 | 0.13 | 0.55 | CI | open at fast_hot |
-| `midconversion_reset`, `_shift` | 127 to 128, 1 code | 127, 0 | 128, 0 | 127, -1 | CI | met |
-| `offset_3sigma`: mean plus 3 sigma, 20 samples | 9.4 mV | 6.2 | 39.7 | 15.4 | CI | open |
-| `supply_power`: analog run plus kit-cell sequencer run | 160 uW | 72.5 (26.9 + 45.6) | | | rerun of the final commit (`signoff sim signoff/adc.toml power --corner tt`); CI timed out under the shared load | met |
-| `power_codes` | 1 LSB | 1 (101 for 100) | | | as above | met |
+| `dc_levels` | 1 LSB | 1 | 1 | 2 | CI | open at fast_hot |
+| `testmode_code` | 127 to 128 | 128 | 128 | 128 | CI | met |
+| `offset_3sigma`: mean -/+ 3 sigma, 20 samples | 9.4 mV | -4.4 / +4.1 | -4.3 / +4.0 | -5.2 / +5.2 | CI | met |
+| `supply_power`: analog run plus kit-cell sequencer run | 160 uW | 73.0 (27.0 + 46.0) | | | rerun | met |
+| `power_codes` | 1 LSB | 1 (101 for 100) | | | rerun | met |
 | `logic_bench`, `logic_reset` | 0 | 0, 0 | | | CI | met |
 | `dnl`, `missing_codes`, `enob`, `model_agreement` | | | | | | open, model bench not built |
 | `flow_routing`, `flow_setup_slack`, `flow_hold_slack` | | | | | | open, flow not run |
 
+The DC levels read at tt 8 40 73 105 150 184 216 248, at slow_cold 7 39 71 103 150 184 216 248
+and at fast_hot 10 41 73 105 149 183 215 246, for levels at the centres of codes 8, 40, 72, 104,
+150, 184, 216 and 248. At fast_hot the DAC's full scale is about 1.5 % large. Before the C_X trim
+moved from 11.3 to 10.7 um and the level shifters and share-switch boost changed, fast_hot read
+within 1 LSB; the gain-setting capacitor has not been chosen again since.
+
 The supply power is the sum of two transistor runs made side by side: the analog blocks with the
 co-simulated sequencer, and the sequencer as kit cells alone on the decisions of the same code,
-loaded by the gate area of the switch drivers. The kit-cell half runs at reltol 1e-3, which gave
-44.7 uW against 46.7 uW at 1e-4 in an earlier pair of runs.
-
-In the CI run the DC levels at slow_cold read 72 as 0, 150 as 192 and 216 as 255, each the first
-conversion of a run that started with only the boost rail's reservoir charged. A version that starts
-every run from a real power-up was written, but at about 12 CPU minutes a run it did not finish this
-session on a shared machine, so the bench keeps the short start and the row is open. The offset bench at slow_cold found no threshold in 17 of 20 samples (the
-comparator never changed its mind in the search range), and in one sample at fast_hot. It starts
-each trial with the boost rail at its pumped level but the pump capacitors empty, the same state
-that broke the first dclevels runs. It is open.
+loaded by the gate area of the switch drivers. The analog run starts with the boost rail charged,
+converts once to settle and measures the second conversion. The kit-cell half runs at reltol 1e-3.
+In the CI run the kit-cell half stopped on "timestep too small" on RST_N; its bench now drives the
+sequencer's inputs straight from the bench sources, and the figure above is from the rerun.
 
 Rows of our own:
 
 | Row | Limit | tt | slow_cold | fast_hot | Run | State |
 |---|---|---|---|---|---|---|
+| `mid_scale_step`: DNL of codes 127 and 128 | 0.5 LSB | -0.19 | -0.07 | 0.39 | CI | met |
+| `midconversion_reset`, `_shift` | 127 to 128, 1 code | 127, -1 | 128, 0 | 127, -1 | CI | met |
 | `lower_plate_load`, beyond the MIM's own metal | 0.15 % of C | 0.12 | 0.11 | 0.13 | CI | met |
 | `upper_plate_load` | 0.2 % of C | 0.26 | 0.24 | 0.29 | CI | open |
-| `share_switch`, worst over 0.2 to 1.0 V | 3 kOhm | | 1.22 | | rerun | met |
-| `reset_switch` | 3 kOhm | | 6.93 | | rerun | open |
-| `share_settling` | 0.25 LSB | no result | 0.45 | 0.97 | CI | open |
-| `reset_settling` | 0.25 LSB | no result | 0.16 | 0.33 | CI | open |
+| `share_switch`, worst over 0.2 to 1.0 V | 3 kOhm | | 1.20 | | CI | met |
+| `reset_switch` | 3 kOhm | | 6.94 | | CI | open |
+| `share_settling` | 0.25 LSB | 0.52 | 0.43 | 0.96 | CI | open |
+| `reset_settling` | 0.25 LSB | 0.22 | 0.16 | 0.33 | CI | open |
 | `preamp_gain` | at least 5 | 7.63 | 9.16 | 5.59 | CI | met |
 | `comparator_cx_shift` | 6.4 fF | -20.6 | -21.4 | -16.8 | CI | open |
-| `phase_gap`, `phase_gap_slow` | 0.4 ns, 1 ns | 2.45 | 2.72 | 2.75 | CI | met |
+| `phase_gap`, `phase_gap_slow` | 0.4 ns, 1 ns | 2.67 | 3.00 | 2.96 | CI | met |
+| `bank_wiring` | 0 switches | 0 | | | CI | met |
 | `dac_step_direction` | 0 steps | 0 | | | CI | met |
-| `plate_reset` | 10 mV | 93 | 62 | 131 | CI | open |
-| `injection_ab` | 0.1 LSB | 0.34 | 0.09 | 0.77 | CI | open |
-| `oxide` | 1.32 V | | | 1.60 | CI | open |
-| `x_settle` | 0.1 LSB | | 0.119 | | CI | open |
-| `top_gap` | 0.1 ns | 1.59 | 1.49 | 1.73 | CI | met |
-| `sequencer_break_make`, `sequencer_late_makes` | 0.2 ns, 0 | 5.78, 0 | stalls | | rerun at tt; CI timed out | open |
+| `plate_reset` | 10 mV | 93 | 63 | 131 | CI | open |
+| `injection_ab` | 0.1 LSB | 0.26 | 0.08 | 0.64 | CI | open |
+| `oxide` | 1.32 V | | | 1.40 | CI | open |
+| `x_settle` | 0.1 LSB | | 0.116 | | CI | open |
+| `top_gap` | 0.1 ns | 1.57 | 1.48 | 1.72 | CI | met |
+| `sequencer_break_make`, `sequencer_late_makes` | 0.2 ns, 0 | 6.22, 0 | 7.13, 0 | 6.04, 0 | rerun | met |
 
 The sizing table (`doc/sizing.rst`, model, no mismatch) chose a C_X trim of 11.3 um and a
-gain-setting capacitor of 15.3 um. It gives DNL of 0.41 to 0.46 LSB with no missing code at the
-three corners and the two crossings of MIM and MOS corners, against a plan of 0.45 LSB.
+gain-setting capacitor of 15.3 um. The transistor mid-scale step then moved the trim to 10.7 um,
+where the model's DNL is 0.50, 0.42 and 0.56 LSB at tt, slow_cold and fast_hot; the model and the
+transistors differ at the mid code by up to 0.35 LSB, which is for the agreement bench to explain.
 
 ## CPU time
 
-The CI run of commit 11e5d3a on 8 cores took over 80 minutes, over the 40-minute limit, while
-other runs of this session shared the machine for most of it, so its wall times are not a clean
-measure and the power and seqcells benches timed out in it. The CPU figures below are from single
-runs in the checkout. Each converter run costs about 4.4 CPU minutes per simulated microsecond at
-tt.
+The CI run of commit 003ac21 took 57 minutes of wall time and 383 CPU minutes (user time of
+`bash .ci/run`) on 8 cores, over the 40-minute limit. Two more ngspice runs of this session shared
+the machine for about 20 minutes of it. The converter cells cost about 5 CPU minutes per simulated
+microsecond, and the three `dclevels` commands, with six converter runs each, take half of the
+CPU time. The table gives the wall time of each run in that CI run, with every bench sharing the
+cores.
 
-| Bench | Runs | CPU per run |
+| Bench | Runs | Wall time per run in CI |
 |---|---|---|
-| dclevels | 3 corners x 6 runs side by side | 7 to 9 min at tt |
-| offset | 60 | about 1 min |
-| power | 2 side by side | 11.5 min (analog), 8 min (kit cells at 1e-3), 13 min of wall time together |
-| seqcells | 3 | 17 min at tt (1e-3) |
-| events | 3 + 1 for the planted fault | about 7 min |
-| settle, switch_res, plates, cx, phase, logic | 12 | seconds to 7 min |
+| dclevels | 3 commands of 6 converter runs side by side | 42 to 43 min |
+| offset | 60 | 2 to 3.5 min |
+| power | 1 command of 2 runs side by side | 17 min (the kit-cell run stopped early) |
+| seqcells | 3 | 10 to 14 min (trapezoidal integration, since replaced; the rerun with gear took about 17 min at slow_cold) |
+| events | 3 | 10 to 11 min |
+| switch_res | 1 | 20 min |
+| settle | 3 | 6 to 7 min |
+| plates, cx, phase, bank, logic | 11 | under 1 min |
+| planted faults (bank, logic) | 2 | 12 s together |
 
 ## Running it
 
