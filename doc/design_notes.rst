@@ -297,3 +297,17 @@ clock edges, a higher gmin, looser absolute tolerances, forty Newton iterations 
 trapezoidal integration each moved the stop but none removed it. With the inputs taken straight
 from the bench sources and forty Newton iterations per step, the whole run at slow_cold went
 through with the right codes.
+
+Faster integration stops the converter at sequencer events
+----------------------------------------------------------
+
+The converter benches cost about 5 CPU minutes per simulated microsecond with gear and
+``xtrtol=2``, and ``dclevels`` alone takes half of the CI run. On the power bench's converter
+run, trapezoidal integration was 1.3 times faster, and with ``xtrtol=7`` 1.4 times faster, for
+the same code and 0.5 % more power, and the test-mode conversion gave the same mid-scale step.
+But the ``dclevels`` test-mode run with trapezoidal integration and ``xtrtol=7`` stopped on
+"timestep too small" (cause unrecorded) at a sequencer event at tt and at fast_hot, and a larger
+co-simulation output delay made it stop earlier. reltol 3e-4 and chgtol 1e-13 with gear stopped
+the same way. The converter benches keep gear and ``xtrtol=2``. Trapezoidal integration on the
+kit-cell ``seqcells`` run gave late and early makes and state errors at tt that gear does not
+show, so the kit-cell benches keep gear too.

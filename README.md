@@ -67,7 +67,7 @@ figure here comes from an extracted layout, and the converter is not signed off.
 Figures are from the schematic with estimated plate and wire loads; none comes from the model or
 from an extracted layout. "CI" is the run of `bash .ci/run` on a clean clone of commit 003ac21 on
 2026-12-25 (HOME empty, 57 minutes on 8 cores). "rerun" is `signoff sim signoff/adc.toml BENCH`
-in the checkout on the same day, after the change named in the row; the final commit differs from
+in the checkout on the same day with the final decks; the final commit differs from
 003ac21 only in the two kit-cell decks (`seqcells`, the sequencer half of `power`), the pending
 list and the documents. A row marked open is on the pending list.
 
@@ -85,7 +85,7 @@ list and the documents. A row marked open is on the pending list.
 
 The DC levels read at tt 8 40 73 105 150 184 216 248, at slow_cold 7 39 71 103 150 184 216 248
 and at fast_hot 10 41 73 105 149 183 215 246, for levels at the centres of codes 8, 40, 72, 104,
-150, 184, 216 and 248. At fast_hot the DAC's full scale is about 1.5 % large. Before the C_X trim
+150, 184, 216 and 248. At fast_hot the DAC's full scale is 1 to 2 % large. Before the C_X trim
 moved from 11.3 to 10.7 um and the level shifters and share-switch boost changed, fast_hot read
 within 1 LSB; the gain-setting capacitor has not been chosen again since.
 
@@ -128,7 +128,10 @@ transistors differ at the mid code by up to 0.35 LSB, which is for the agreement
 ## CPU time
 
 The CI run of commit 003ac21 took 57 minutes of wall time and 383 CPU minutes (user time of
-`bash .ci/run`) on 8 cores, over the 40-minute limit. Two more ngspice runs of this session shared
+`bash .ci/run`) on 8 cores, over the 40-minute limit. The CI run of commit 40a3650, which has the
+final decks, took 55 minutes and 397 CPU minutes and ended SIGNOFF OPEN with every failing item on
+the pending list; its figures are those of the tables above, and its seqcells runs took 16 to 17
+minutes each. Two more ngspice runs of this session shared
 the machine for about 20 minutes of it. The converter cells cost about 5 CPU minutes per simulated
 microsecond, and the three `dclevels` commands, with six converter runs each, take half of the
 CPU time. The table gives the wall time of each run in that CI run, with every bench sharing the
