@@ -128,14 +128,6 @@ rusage time
 """
 
 
-# The kit's MIM puts 55 mOhm in series with its capacitance, so an .ic on VB alone is lost at
-# the first step. The inner node of every reservoir and pump unit is set as well.
-RAIL_START = "* boost rail and pump capacitors start charged\n.ic v(xdut.vb)={vdd+vrefn}\n" + "".join(
-    f".ic v(xdut.xpump.xcr{unit}.1)={{vdd+vrefn}}\n" for unit in range(1, 9)) + "".join(
-    f".ic v(xdut.xpump.tp{pump})={{vdd}} v(xdut.xpump.xcp{unit}.1)={{vdd}}\n"
-    for pump, units in ((1, (1, 2)), (2, (3, 4))) for unit in units)
-
-
 def level(code):
     """Differential input at the centre of a code."""
     return (code - 127.5) * LSB
@@ -196,7 +188,7 @@ def deck(name, start, conversions):
     stop = starts[-1] + READ_AFTER + 10
     rail = ""
     if start["rail"]:
-        rail = RAIL_START
+        rail = ".include benches/rail_start.spice\n"
     return DECK.format(name=name, rail=rail, reset=pwl(reset_points), test=pwl(test_points), vip=pwl(plus),
                        vin=pwl(minus), stop=f"{stop:g}", starts=" ".join(f"{s:g}e-9" for s in starts),
                        count=len(starts), read=f"{READ_AFTER:g}")

@@ -20,8 +20,8 @@ Rrefn refn_src vrefn 5
 * clock, reset and test
 Vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 31.05n 62.5n)
 Rclk clk_src clk 50
-* The boost rail and pump capacitors start charged, as after the eight-cycle power-on reset, so
-* a short reset serves. The kit's MIM has 55 mOhm in series, so each unit's inner node is set too.
+* The boost rail and pump capacitors start charged (benches/rail_start.spice), as after the
+* eight-cycle power-on reset, so a short reset serves.
 Vrst rst_src 0 pwl(0 0 40n 0 40.2n {vdd})
 Rrst rst_src rst_n 50
 Rtest test 0 1k
@@ -34,13 +34,7 @@ Rip vip_src vip 1k
 Rin vin_src vin 1k
 
 Xdut vdd 0 vip vin vcm vrefp vrefn clk rst_n test d0 d1 d2 d3 d4 d5 d6 d7 eoc sar_adc
-.ic v(xdut.vb)={vdd+vrefn}
-.ic v(xdut.xpump.xcr1.1)={vdd+vrefn} v(xdut.xpump.xcr2.1)={vdd+vrefn}
-.ic v(xdut.xpump.xcr3.1)={vdd+vrefn} v(xdut.xpump.xcr4.1)={vdd+vrefn}
-.ic v(xdut.xpump.xcr5.1)={vdd+vrefn} v(xdut.xpump.xcr6.1)={vdd+vrefn}
-.ic v(xdut.xpump.xcr7.1)={vdd+vrefn} v(xdut.xpump.xcr8.1)={vdd+vrefn}
-.ic v(xdut.xpump.tp1)={vdd} v(xdut.xpump.xcp1.1)={vdd} v(xdut.xpump.xcp2.1)={vdd}
-.ic v(xdut.xpump.tp2)={vdd} v(xdut.xpump.xcp3.1)={vdd} v(xdut.xpump.xcp4.1)={vdd}
+.include benches/rail_start.spice
 
 * code outputs load an estimated 10 fF of wiring each
 Cd0 d0 0 10f
