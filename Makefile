@@ -12,11 +12,18 @@ sweep: cosim-vvp
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The CPU monitor only reads /proc beside the sign-off runs, and its table goes to README.
 signoff: all
-	@for config in signoff/*.toml; do \
+	@mkdir -p build/cpu
+	@$(PYTHON) scripts/cpu_monitor.py build/cpu/runs.tsv & monitor=$$!; \
+	status=0; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  $(SIGNOFF) run $$config || { status=1; break; }; \
+	done; \
+	kill $$monitor; wait $$monitor; \
+	$(PYTHON) scripts/cpu_monitor.py --report build/cpu/runs.tsv || status=1; \
+	exit $$status
 
 test: unit signoff
 	@echo "Open items (signoff/pending):"

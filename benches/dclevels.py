@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Eight DC levels, the test-mode code and a reset in mid-conversion, in six runs made side by side.
 
-Each run is the whole converter with the co-simulated sequencer. Four runs take two DC levels
-each, one takes a test-mode conversion, and one a full-scale conversion cut by a reset in cycle 7
-and the test-mode conversion after that reset. Test mode ignores the input, which stays at full
-scale there.
+Each run is the whole converter with the co-simulated sequencer. The power-up run takes one DC
+level, three runs take two levels each, one takes the last level and then a test-mode conversion,
+and one a full-scale conversion cut by a reset in cycle 7 and the test-mode conversion after that
+reset. Test mode ignores the input, which stays at full scale there. The runs are cut so that none
+is much longer than another, because the slowest sets the bench's time.
 """
 
 import sys
@@ -32,11 +33,11 @@ SHORT = {"release": 40.0, "first": 197.5, "rail": True}
 # run: start, and conversions as (code of the level, or None to keep the one before, and how each
 # is made)
 RUNS = {
-    "levels1": (POWER_UP, [(8, "level"), (40, "level")]),
-    "levels2": (SHORT, [(72, "level"), (104, "level")]),
-    "levels3": (SHORT, [(150, "level"), (184, "level")]),
-    "levels4": (SHORT, [(216, "level"), (248, "level")]),
-    "test": (SHORT, [(FULL_SCALE, "test")]),
+    "levels1": (POWER_UP, [(8, "level")]),
+    "levels2": (SHORT, [(40, "level"), (72, "level")]),
+    "levels3": (SHORT, [(104, "level"), (150, "level")]),
+    "levels4": (SHORT, [(184, "level"), (216, "level")]),
+    "test": (SHORT, [(FULL_SCALE, "level"), (FULL_SCALE, "test")]),
     "reset": (SHORT, [(FULL_SCALE, "cut"), (None, "test after reset")]),
 }
 

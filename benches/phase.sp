@@ -20,7 +20,7 @@ CPH2 ph2 0 10f $ estimated wire to the comparator
 
 .control
 set num_threads=1
-save vdd clk ph1 ph2
+save vdd clk ph1 ph2 xpg.a2 xpg.a3 xpg.b2 xpg.b3
 tran 10p 150n 0 50p
 let tclk_rise = -1
 let tph1_rise = -1
@@ -41,6 +41,15 @@ if tph1_rise > tclk_rise and tph2_fall > tclk_rise and tph1_fall > tph1_rise and
   echo "gap_rise_ns = $&gap_rise"
   echo "gap_fall_ns = $&gap_fall"
   echo "ph1_delay_ns = $&ph1_delay"
+
+  * delay nodes past either rail
+  let overshoot = 0
+  foreach node xpg.a2 xpg.a3 xpg.b2 xpg.b3
+    let above = vecmax(v($node)) - vsupply
+    let below = -vecmin(v($node))
+    let overshoot = max(overshoot, max(above, below))
+  end
+  echo "delay_overshoot_v = $&overshoot"
 else
   echo "phase: an edge was not found in the second cycle"
 end

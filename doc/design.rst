@@ -110,8 +110,10 @@ Conversion sequence
 -------------------
 
 Switch controls open at the rising CLK edge and close at PH1, one non-overlap gap later, because
-each control is the AND of a break register on CLK and a make register on PH1. The comparator
-strobes on PH2 in the second half of every cycle, after at least 25 ns of settling.
+each control is the AND of a break register on CLK and a make register on PH1. The phase
+generator makes that gap with two slow inverters on 5 um MIM loads, 2.7 ns at tt, 3.8 ns at
+slow_cold and 2.3 ns at fast_hot. The comparator strobes on PH2 in the second half of every
+cycle, after at least 25 ns of settling.
 
 .. list-table::
    :header-rows: 1

@@ -311,3 +311,84 @@ co-simulation output delay made it stop earlier. reltol 3e-4 and chgtol 1e-13 wi
 the same way. The converter benches keep gear and ``xtrtol=2``. Trapezoidal integration on the
 kit-cell ``seqcells`` run gave late and early makes and state errors at tt that gear does not
 show, so the kit-cell benches keep gear too.
+
+reltol 1e-3 and KLU on the converter
+------------------------------------
+
+We measured reltol 1e-3 against 1e-4 on the ``dclevels`` test-mode run at tt (one conversion, 1.12
+us of converter time, decks typed out by ``benches/dclevels.py`` at commit e310baf and run two at a
+time on an otherwise idle machine). At 1e-4 it took 336 s of CPU, at 1e-3 182 s. Both read code 128,
+and the mid-scale step error moved from -0.194 to -0.186 LSB. All 18 ``dclevels`` runs of the three
+corners were then started at 1e-3, and three of them stopped on "timestep too small" (cause
+unrecorded) within the first 270 ns: the reset run at fast_hot at 138 ns, and the second level run
+and the reset run at tt at 200 ns and 263 ns. Each stop lies 2.7 to 3.3 ns after a rising clock
+edge, where PH1 rises and the sequencer makes its switches. The co-simulated sequencer cannot step
+back when ngspice rejects a time point, which fits a stop that comes with larger steps. KLU on the
+same run at 1e-3 saved 8 % of the CPU and read code 0 with the same comparator-node voltages, so it
+is not used either.
+
+ngspice's accounting over the first 450 ns of that run shows where the time goes: 89 % is spent
+loading the 870 PSP devices, 31 % of the time points are rejected, and an accepted point takes five
+Newton iterations. Most accepted points sit in the 7 ns after each rising and each falling clock
+edge, 6 to 10 ps apart, while the DAC switches and the comparator regenerates. The converter benches
+keep reltol 1e-4, gear and ``xtrtol=2``, and the CI time stays open.
+
+Phase generator delay nodes swing past the rails
+------------------------------------------------
+
+The offset bench's runs showed the first PH1 delay node of ``phase_gen`` at -0.51 V and the next at
+1.51 V at fast_hot. The delay stages were inverters with 2.2 um channels loaded only by the next
+stage's gates, so the gate-drain charge of their own long channels was a third of the node's
+capacitance, and a fast edge on the input kicked the slow output up to 0.45 V past either rail
+before the inverter could pull it back (a copy of the ``phase`` deck that printed the extremes of
+the four delay nodes: -0.46 to 1.75 V at fast_hot, -0.39 to 1.55 V at tt). That forward-biases a
+drain junction and puts 1.75 V on the next stage's gate. Stacking four 0.55 um devices for each 2.2
+um one only brought it to -0.29 to 1.62 V. The fix loads each delay node with a 5 um square MIM and
+shortens the channels to 0.65 um, so the MIM sets the delay and the channel charge is a tenth of the
+node. The ``phase`` bench now prints the worst excursion of the delay nodes past either rail, held
+by a row of our own at 0.1 V: 0.045 V at fast_hot. The gaps are 2.68, 3.77 and 2.32 ns at tt,
+slow_cold and fast_hot (2.67, 3.00 and 2.96 before), because the MIM's corner adds to the devices'
+own.
+
+Preamp input capacitance falls with a large residue
+---------------------------------------------------
+
+The preamp's input capacitance fell by 17 to 21 fF with 200 mV of residue (``cx`` bench, every
+corner), against 6.4 fF for 0.1 LSB at codes 127 and 128. Operating points with zero-volt probes in
+each input branch at tt split it: at balance the pair device's gate gave 65.5 fF, of which 31.6 fF
+was its 6 fF gate-drain overlap times a Miller factor of 5.3, and the MIM neutraliser took 17.8 fF
+off. With 200 mV low the device was off and the Miller gain gone, and with 200 mV high it sat in
+triode before the clamp took over. The triode tail also let the tail current follow the input
+(10.2 to 13.9 uA), so both outputs moved together and the neutraliser could no longer cancel the
+overlap. A cascode had no headroom at slow_cold, and a cross-coupled output limiter gave 50 fF
+spikes. The fix biases the tail as a saturated 15:1 mirror from a 0.15/10 um PMOS reference,
+replaces the MIM neutraliser by a 12/0.13 um NMOS from each input to the opposite output, which
+tracks the MOS corner of what it cancels, widens the clamps from 3 to 4 um so that they take over
+near 120 mV, and adds a 2.85 um MIM on each input to hold the balance value at tt. The shift over 0
+to 200 mV (25 mV steps) is now within -5.4 to +4.6 fF at every corner: cx_shift_ff -4.0, +4.7 and
+-4.5 fF at tt, slow_cold and fast_hot, preamp_gain 6.8, 7.1 and 5.7, and the input capacitance at
+balance moved by +0.02, -2.4 and +6.1 fF. Three offset samples at tt gave 2.15, -0.35 and -2.62 mV
+(the same draws on the old circuit, with dummies keeping the device order: 2.23, -0.82 and
+-2.70 mV).
+
+Hold leakage at 125 C compresses the transfer at fast_hot
+---------------------------------------------------------
+
+At fast_hot the DC levels came out compressed about mid-scale (8 and 248 read 10 and 246), which
+the charge model did not predict because it has no off-state leakage. A hold-leakage bench
+(``leakage``) that lets each floating node of the array droop for one conversion from its
+conversion voltage found the worst leak in the start device of every bootstrapped share and gain
+switch, the NMOS that lets the boost capacitor's light terminal follow its plate. While the switch
+is open its gate and source both sit on VSS, and in this kit a 0.5 um channel has the lower
+threshold, so that device drew 13 to 23 nA from its plate at ff and 125 C, about 0.4 LSB per
+microsecond on an 8 pF plate. In the stack the plates on the comparator node above VCM leak more
+than their mirror images below it, and capacitor 1 had two such devices on its B plate and none on
+its A plate, so the error grew with the distance from mid-scale like a gain error. The start device
+is now two 0.5/0.13 um devices in series, which leak under 1 nA. The top-plate reset and the hold
+switch of capacitor 1 also leak when a full-scale sample puts their plate at VREFN, their off gate
+level, so they now use 0.13 um channels. The top-plate reset is 8 um wide, because at 3/0.13 um
+its pull from 1.0 V at slow_cold fell to 46 kOhm (9.8 kOhm before, 11.2 kOhm now). The stack of a
+full-scale conversion at fast_hot now droops 0.56 LSB per microsecond instead of 2.9 (0.007 at tt),
+and scratch converter runs at fast_hot read 9, 40, 216 and 248 for levels 8, 40, 216 and 248. What
+is left is the sampling top plate and the lower plate of capacitor 1 at VREFN (0.42 and 0.29 LSB
+per microsecond), which needs an off level below VREFN on their gate lines.

@@ -19,17 +19,23 @@ XMB2P B1 PH1 NB1 VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMB1N B1 CLKD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMB2N B1 PH1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* PH1 delay, 2.2 um channels give a 2.5 ns gap at tt and little spread over corners
-XMA3P A2 A1 VDD VDD sg13_lv_pmos w=0.5u l=2.2u ng=1
-XMA3N A2 A1 VSS VSS sg13_lv_nmos w=0.3u l=2.2u ng=1
-XMA4P A3 A2 VDD VDD sg13_lv_pmos w=0.5u l=2.2u ng=1
-XMA4N A3 A2 VSS VSS sg13_lv_nmos w=0.3u l=2.2u ng=1
+* PH1 delay, two slow inverters on MIM loads for a 2.7 ns gap at tt
+* The load sets the delay rather than a long channel: with 2.2 um channels the gate-drain charge
+* pushed these nodes 0.45 V past both rails at fast_hot. 0.65 um keeps it under 50 mV.
+XMA3P A2 A1 VDD VDD sg13_lv_pmos w=0.5u l=0.65u ng=1
+XMA3N A2 A1 VSS VSS sg13_lv_nmos w=0.3u l=0.65u ng=1
+XCA2 A2 VSS cap_cmim w=5u l=5u
+XMA4P A3 A2 VDD VDD sg13_lv_pmos w=0.5u l=0.65u ng=1
+XMA4N A3 A2 VSS VSS sg13_lv_nmos w=0.3u l=0.65u ng=1
+XCA3 A3 VSS cap_cmim w=5u l=5u
 
-* PH2 delay
-XMB3P B2 B1 VDD VDD sg13_lv_pmos w=0.5u l=2.2u ng=1
-XMB3N B2 B1 VSS VSS sg13_lv_nmos w=0.3u l=2.2u ng=1
-XMB4P B3 B2 VDD VDD sg13_lv_pmos w=0.5u l=2.2u ng=1
-XMB4N B3 B2 VSS VSS sg13_lv_nmos w=0.3u l=2.2u ng=1
+* PH2 delay, as PH1
+XMB3P B2 B1 VDD VDD sg13_lv_pmos w=0.5u l=0.65u ng=1
+XMB3N B2 B1 VSS VSS sg13_lv_nmos w=0.3u l=0.65u ng=1
+XCB2 B2 VSS cap_cmim w=5u l=5u
+XMB4P B3 B2 VDD VDD sg13_lv_pmos w=0.5u l=0.65u ng=1
+XMB4N B3 B2 VSS VSS sg13_lv_nmos w=0.3u l=0.65u ng=1
+XCB3 B3 VSS cap_cmim w=5u l=5u
 
 * PH1 buffer
 XMA5P A4 A3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1

@@ -23,8 +23,13 @@ WIRE_PER_GATE = 2.0
 # switch sizes (um)
 RESET = dict(w=4.0, l=0.5)
 HOLD = dict(w=4.0, l=0.5)
-HOLD_CHARGE = dict(w=6.0, l=0.5)
-TOP_PLATE = dict(w=3.0, l=0.5)
+# Short channels on the two switches whose plate can sit at VREFN, their off gate level. There a
+# 0.5 um device leaks 13 nA per um at fast_hot and a 0.13 um one 2 nA. With the plate at 1.0 V a
+# 0.13 um device carries 2.6 times less current at slow_cold, so the top-plate reset is widened to
+# keep its pull from a top plate that a full-scale input step has lifted far above VCM. HL1 keeps
+# its width, because its junction is on a lower plate, and it still settles within cycles 14 to 0.
+HOLD_CHARGE = dict(w=6.0, l=0.13)
+TOP_PLATE = dict(w=8.0, l=0.13)
 SHARE = dict(w=2.0, l=0.5)
 GAIN = dict(w=1.0, l=0.5)
 CHARGE_REFP = dict(w=8.0, l=0.13)
@@ -222,8 +227,13 @@ def share_switch(net, name, ride, other, control, size):
     c = control
     g, p, z, q, bn = f"{n}_G", f"{n}_P", f"{n}_Z", f"{n}_Q", f"{n}_N"
     net.nmos(f"{n}", ride, g, other, size["w"], size["l"], ng=2)
-    # N follows the plate, only the boost capacitor's charge flows here
-    net.nmos(f"{n}_F", bn, g, ride, 0.5, 0.5)
+    # N follows the plate through two short devices in series, which carry only the boost
+    # capacitor's charge. While the switch is off, their gate and N both sit on VSS, and a single
+    # 0.5/0.5 um device leaked 13 to 23 nA out of the plate at fast_hot. The short channel's higher
+    # threshold and the stack bring that under 1 nA. The pair is drawn as one two-gate device, so M
+    # is a shared diffusion with no wire of its own.
+    net.nmos(f"{n}_F", f"{n}_M", g, ride, 0.5, 0.13)
+    net.nmos(f"{n}_E", bn, g, f"{n}_M", 0.5, 0.13)
     net.capacitor(f"{n}_B", bn, p, BOOST_CAP_W)
     net.add(f"Cm_{n}_P {p} VSS {mim_bottom_expr(BOOST_CAP_W)}")
     # recharge while off, 150 fF within a cycle
@@ -406,7 +416,7 @@ def build_sampler():
     net.transmission_gate("FLP_N", "BN", "VCM", "FLP", FLIP)
     net.add()
 
-    net.comment("top-plate reset, bootstrapped, 3 um in series with the track switch; it opens first and")
+    net.comment("top-plate reset, bootstrapped, 8 um in series with the track switch; it opens first and")
     net.comment("sets the sampling instant")
     vcm_switch(net, "TOP_P", "SP", "TOP_V", TOP_PLATE)
     vcm_switch(net, "TOP_N", "SN", "TOP_V", TOP_PLATE)

@@ -21,11 +21,11 @@ def log(codes, eoc=1.2, strobes=STROBES):
 
 def right_codes():
     return {
-        "levels1": log([8, 40]),
-        "levels2": log([72, 104]),
-        "levels3": log([150, 184]),
-        "levels4": log([216, 248]),
-        "test": log([127]),
+        "levels1": log([8]),
+        "levels2": log([40, 72]),
+        "levels3": log([104, 150]),
+        "levels4": log([184, 216]),
+        "test": log([248, 127]),
         "reset": log([0, 128]),
     }
 
@@ -41,9 +41,10 @@ def test_right_codes_give_no_error():
 
 
 @pytest.mark.parametrize("run, codes, worst", [
-    ("levels1", [9, 38], 2),
-    ("levels4", [216, 245], 3),
-    ("levels2", [73, 104], 1),
+    ("levels1", [10], 2),
+    ("levels4", [184, 213], 3),
+    ("levels2", [41, 72], 1),
+    ("test", [245, 127], 3),
 ])
 def test_worst_code_error_in_any_run(run, codes, worst):
     texts = right_codes()
@@ -53,17 +54,17 @@ def test_worst_code_error_in_any_run(run, codes, worst):
 
 def test_worst_taken_over_runs_in_both_orders():
     texts = right_codes()
-    texts["levels1"] = log([9, 40])
-    texts["levels3"] = log([150, 186])
+    texts["levels1"] = log([9])
+    texts["levels3"] = log([104, 152])
     assert dclevels.figures(texts)["max_error_lsb"] == 2
-    texts["levels1"] = log([6, 40])
-    texts["levels3"] = log([151, 184])
+    texts["levels1"] = log([6])
+    texts["levels3"] = log([105, 150])
     assert dclevels.figures(texts)["max_error_lsb"] == 2
 
 
 def test_the_cut_and_test_conversions_are_not_levels():
     texts = right_codes()
-    texts["test"] = log([120])
+    texts["test"] = log([248, 120])
     texts["reset"] = log([3, 128])
     result = dclevels.figures(texts)
     assert result["max_error_lsb"] == 0
@@ -72,7 +73,7 @@ def test_the_cut_and_test_conversions_are_not_levels():
 
 def test_missing_eoc_counts_as_full_scale_and_stale_reset_code():
     texts = right_codes()
-    texts["levels3"] = log([150, 184], eoc=0.0)
+    texts["levels3"] = log([104, 150], eoc=0.0)
     result = dclevels.figures(texts)
     assert result["max_error_lsb"] == 255
     assert result["eoc_missing"] == 2
@@ -85,11 +86,11 @@ def test_missing_eoc_counts_as_full_scale_and_stale_reset_code():
 
 def test_a_missing_or_garbled_line_fails():
     texts = right_codes()
-    texts["levels2"] = texts["levels2"].replace("code_1 = 104\n", "")
+    texts["levels2"] = texts["levels2"].replace("code_1 = 72\n", "")
     with pytest.raises(ValueError):
         dclevels.figures(texts)
     texts = right_codes()
-    texts["test"] = texts["test"].replace("strobe_0_9 = -0.1", "strobe_0_9 = x")
+    texts["test"] = texts["test"].replace("strobe_1_9 = -0.1", "strobe_1_9 = x")
     with pytest.raises(ValueError):
         dclevels.figures(texts)
 
@@ -102,9 +103,9 @@ def test_schedule_of_the_reset_run():
     assert reset == pytest.approx(197.5 + 7 * 62.5 + 5)
     assert starts[1] == pytest.approx(197.5 + 500 + 125)
     first, _ = dclevels.schedule(*dclevels.RUNS["levels1"])
-    assert first == [697.5, 1697.5]
+    assert first == [697.5]
     test, _ = dclevels.schedule(*dclevels.RUNS["test"])
-    assert test == [197.5]
+    assert test == [197.5, 1197.5]
     # every start sits on a rising clock edge (10 ns + n periods)
     for start in starts + first:
         assert (start - 10) / 62.5 == pytest.approx(round((start - 10) / 62.5))

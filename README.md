@@ -42,10 +42,10 @@ figure here comes from an extracted layout, and the converter is not signed off.
 | `dac_sampler` | `netlist/dac_sampler.spice` (typed out by `scripts/gen_dac.py`) | sampling capacitors, transmission-gate input switches, bootstrapped top-plate reset, bottom-plate flip, the two comparator-node switches of every upper plate, C_X trim |
 | `dac_ladder` | `netlist/dac_ladder.spice` (typed out by `scripts/gen_dac.py`) | reference capacitors of four 2 pF cap_cmim units, reference charge, bootstrapped reset, hold, share and gain switches, lower-plate crossbars, gain-setting capacitor |
 | `boost_pump` | `netlist/boost_pump.spice` | gate rail VB = VDD + VREFN for the switches with one side on VCM |
-| `preamp` | `netlist/preamp.spice` | 12/1 um NMOS pair, rppd loads, triode tail switch, output clamps, neutralisation |
+| `preamp` | `netlist/preamp.spice` | 12/1 um NMOS pair, rppd loads, mirrored tail, output clamps, NMOS neutralisation |
 | `strongarm` | `netlist/strongarm.spice` | StrongARM latch, 6/1 um pair |
 | `sr_latch` | `netlist/sr_latch.spice` | NAND SR latch holding each decision |
-| `phase_gen` | `netlist/phase_gen.spice` | non-overlapping PH1 and PH2 from CLK |
+| `phase_gen` | `netlist/phase_gen.spice` | non-overlapping PH1 and PH2 from CLK, gap set by slow inverters on MIM loads |
 | `sar_logic` | `rtl/sar_logic.sv` | sequencer, switch controls as break and make registers |
 | `sar_adc` | `netlist/sar_adc.spice` | top level |
 
