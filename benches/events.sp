@@ -80,7 +80,7 @@ Cw_ph2 ph2 0 10f
 Vprobe_s probe_s 0 {vcm}
 Vprobe_d probe_d 0 {vcm+50m}
 Vprobe_g probe_g 0 pwl(0 {vcm} 1845n {vcm+1.0})
-Xprobe probe_d probe_g probe_s 0 sg13_lv_nmos w=3u l=0.5u ng=2
+Xprobe probe_d probe_g probe_s 0 sg13_lv_nmos w=8u l=0.13u ng=2
 
 .control
 set num_threads=1
@@ -183,7 +183,7 @@ end
 
 * Sampling instant: the top-plate switch has opened once its gate is a threshold above VCM, and
 * the input switch starts to open when either gate has moved a tenth of the supply.
-let current = 100n*3/0.5
+let current = 100n*8/0.13
 let vth = -1
 meas tran vth find v(probe_g) when i(vprobe_d)=-current td=50n
 let vth = vth - v(probe_s)[0]

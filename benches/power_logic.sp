@@ -1,8 +1,10 @@
 * power, sequencer part: the kit-cell sequencer alone on the decisions of code 100
 
 * The kit-cell sequencer is plain logic, and reltol 1e-3 moved the least break-to-make time by
-* 0.2 ns at tt for half the CPU time of 1e-4. KLU finds the operating point in seconds.
-.option reltol=1e-3 klu itl4=40
+* 0.2 ns at tt for half the CPU time of 1e-4. With KLU this run stopped on "timestep too small" at
+* PH1 on the third CLK edge once the phase generator's delay nodes carried MIM loads, so it keeps
+* the default solver, which finds the operating point at tt through gmin stepping.
+.option reltol=1e-3 itl4=40
 .include build/sar_logic/sar_logic_cells.spice
 
 * supplies

@@ -63,7 +63,7 @@ every step alike and C_X moves the first step little against the others. It is o
 
 
 Comparator input capacitance drops with a steered preamp
----------------------------------------------------------
+--------------------------------------------------------
 
 The ``cx`` bench shows the single-ended input capacitance of the comparator falling from 61 fF at
 VCM to 40 fF with 200 mV on one input at tt, and by 17 to 21 fF at the other corners. The pair
@@ -348,7 +348,12 @@ shortens the channels to 0.65 um, so the MIM sets the delay and the channel char
 node. The ``phase`` bench now prints the worst excursion of the delay nodes past either rail, held
 by a row of our own at 0.1 V: 0.045 V at fast_hot. The gaps are 2.68, 3.77 and 2.32 ns at tt,
 slow_cold and fast_hot (2.67, 3.00 and 2.96 before), because the MIM's corner adds to the devices'
-own.
+own. With the new phase generator the kit-cell ``seqcells`` runs count no control rising before PH1
+crosses half the supply at any corner (one at fast_hot before), and the least break-to-make time is
+5.5, 8.0 and 4.6 ns at tt, slow_cold and fast_hot (CI run of commit 8a0ef33). The kit-cell half of
+``power`` at tt, however, stopped on "timestep too small" at PH1 on the third CLK edge in that CI
+run. A copy of its deck stopped the same way over the first 300 ns, and went through with the old
+phase generator, with reltol 1e-4, or without KLU, so that run now keeps the default solver.
 
 Preamp input capacitance falls with a large residue
 ---------------------------------------------------
@@ -392,3 +397,39 @@ full-scale conversion at fast_hot now droops 0.56 LSB per microsecond instead of
 and scratch converter runs at fast_hot read 9, 40, 216 and 248 for levels 8, 40, 216 and 248. What
 is left is the sampling top plate and the lower plate of capacitor 1 at VREFN (0.42 and 0.29 LSB
 per microsecond), which needs an off level below VREFN on their gate lines.
+
+Top plate and capacitor 1 leak through switches with no gate drive
+------------------------------------------------------------------
+
+A full-scale sample leaves the sampling top plate and the lower plate of capacitor 1 at VREFN, and
+the drivers opened the TOP and HL1 switches with their gates at VREFN too, so each switch had no
+gate-source voltage and 0.4 V from VCM across it. At ff and 125 C an 8/0.13 um device leaks about
+19 nA that way (a DC run of the kit model), and the ``leakage`` bench read 0.42 and 0.29 LSB of
+droop in 1 us on the two plates. Two devices in series, each twice as wide for the same
+on-resistance, only brought them to 0.38 and 0.25 LSB, because the middle node rises by about
+40 mV. The gates of these two switches now open to VSS instead, and each 100 mV below the plate
+cuts the leakage about eightfold: 0.027 and 0.021 LSB. The output stage spans VB to VSS, more than
+VDD, so its PMOS is cascoded with its gate on VREFN and its NMOS with its gate on VDD. The NMOS
+pull-down turns on as soon as the control falls but off only after two slow inverters once it
+rises, because a plain inverter left the HL1 gate line floating for a moment as the switch closed
+and put 1.45 V across a driver device. ``leak_droop_lsb`` at fast_hot went from 0.56 to 0.19 LSB.
+The rest comes from the whole stack at its last decision: the start devices of the share switches
+(about 0.7 nA each), the reference-charge switches of capacitor 1 and the PMOS of the off
+transmission gates, none of which has been changed. The ``events`` bench's threshold probe was
+still a 3/0.5 um device after the top-plate switch became 8/0.13 um, and now follows it.
+
+First conversion after power-up reads 0 at slow_cold
+----------------------------------------------------
+
+In the CI run of commit 8a0ef33 the power-up run of ``dclevels`` at slow_cold read 0 for level 8,
+while every short-start run read within 1 LSB. Its comparator-node voltages before each strobe
+showed the residue only halving from step to step: every DAC step was about 7 % small, so their
+sum fell short of the sampled input and no decision changed. The same run on the cells of
+e310baf read 7, and swapping the phase generator or the preamp back changed nothing, so the
+cause was in the DAC. The hold switch of capacitor 1 (HL1), which holds its lower plate at VCM
+while the upper plate is charged, had gone from 6/0.5 to 6/0.13 um to leak less. The 0.13 um
+device has the higher threshold, and in the first conversion after power-up at slow_cold the boost
+rail is still 50 mV short of VDD + VREFN, so HL1 did not pull the plate to VCM within the charge
+cycle and capacitor 1 took too little charge. HL1 is back at 6/0.5 um. Its leakage at fast_hot is
+now cut by the VSS off level alone (``leak_droop_lsb`` 0.197 against 0.189 LSB with the short
+channel).

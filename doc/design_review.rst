@@ -88,7 +88,8 @@ Architecture findings
      - 1 nA on a small late comparator node droops 1.6 mV.
      - risk at fast_hot
      - Leakage budget per node, as differential droop of at most 0.1 LSB per conversion at 125 C.
-     - Hold-leakage block bench and model input (pending, with the model).
+     - ``leakage`` block bench and row ``hold_leakage`` (0.56 LSB at fast_hot, pending); the
+       model input comes with the model bench (pending).
 
 Second reading of the plan
 --------------------------
@@ -142,11 +143,11 @@ shortest simulation that could show it, where the part exists.
        0.4 V after step 1, so a model with one C_X may get the widths of codes 127 and 128
        wrong by about 0.3 LSB without any transistor row failing.
      - weak check
-     - The ``cx`` bench measures the drop: 17 to 21 fF out of 58 to 61 fF single-ended, at each
-       corner. The charge model takes the comparator node's charge as a table against both
-       inputs (``model/blocks.py``). The code-width bench on the whole converter is not built
-       yet.
-     - ``comparator_cx_shift`` (own row, pending); the code-width comparison comes with the
+     - The ``cx`` bench measured a drop of 17 to 21 fF out of 58 to 61 fF single-ended at each
+       corner. A mirrored tail and an NMOS neutraliser in the preamp bring it within 4.7 fF. The
+       charge model takes the comparator node's charge as a table against both inputs
+       (``model/blocks.py``). The code-width bench on the whole converter is not built yet.
+     - ``comparator_cx_shift`` (own row, met); the code-width comparison comes with the
        agreement bench (pending).
 
 Second revision and the first converter

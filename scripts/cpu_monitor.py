@@ -13,8 +13,8 @@ TICK = os.sysconf("SC_CLK_TCK")
 POLL_SECONDS = 1.0
 
 
-def ngspice_processes():
-    """{pid: (run folder, CPU seconds)} of the running ngspice processes."""
+def ngspice_processes(root):
+    """{pid: (run folder, CPU seconds)} of the ngspice processes running under the folder root."""
     found = {}
     for entry in os.scandir("/proc"):
         if not entry.name.isdigit():
@@ -27,18 +27,22 @@ def ngspice_processes():
             folder = os.readlink(Path(entry.path, "cwd"))
         except (FileNotFoundError, ProcessLookupError, PermissionError):
             continue
+        if not folder.startswith(root + os.sep):
+            continue
         # utime and stime are fields 14 and 15 of stat, 12 and 13 after the name
         found[int(entry.name)] = (folder, (int(fields[11]) + int(fields[12])) / TICK)
     return found
 
 
 def watch(table):
+    # only the runs of this checkout, not those of other work on the machine
+    root = os.getcwd()
     runs = {}
     stop = []
     signal.signal(signal.SIGTERM, lambda *_: stop.append(True))
     while not stop:
         now = time.time()
-        for pid, (folder, cpu) in ngspice_processes().items():
+        for pid, (folder, cpu) in ngspice_processes(root).items():
             first = runs.get(pid, (folder, cpu, now, now))[2]
             runs[pid] = (folder, cpu, first, now)
         time.sleep(POLL_SECONDS)

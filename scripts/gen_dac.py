@@ -23,13 +23,15 @@ WIRE_PER_GATE = 2.0
 # switch sizes (um)
 RESET = dict(w=4.0, l=0.5)
 HOLD = dict(w=4.0, l=0.5)
-# Short channels on the two switches whose plate can sit at VREFN, their off gate level. There a
-# 0.5 um device leaks 13 nA per um at fast_hot and a 0.13 um one 2 nA. With the plate at 1.0 V a
-# 0.13 um device carries 2.6 times less current at slow_cold, so the top-plate reset is widened to
-# keep its pull from a top plate that a full-scale input step has lifted far above VCM. HL1 keeps
-# its width, because its junction is on a lower plate, and it still settles within cycles 14 to 0.
-HOLD_CHARGE = dict(w=6.0, l=0.13)
+# The two switches whose plate can sit at VREFN open to VSS (OFF_VSS), because with the gate on the
+# plate a 0.5 um device leaks 13 nA per um at fast_hot. The top-plate reset also has a short
+# channel, widened to keep its pull at slow_cold from a top plate that a full-scale input step has
+# lifted far above VCM. HL1 keeps 0.5 um: at 0.13 um its higher threshold left capacitor 1 7 % short
+# of charge in the first conversion after power-up at slow_cold, while the boost rail still rises.
+HOLD_CHARGE = dict(w=6.0, l=0.5)
 TOP_PLATE = dict(w=8.0, l=0.13)
+# Controls whose gates open to VSS rather than VREFN, because their plate can sit at VREFN
+OFF_VSS = ("TOP", "HL1")
 SHARE = dict(w=2.0, l=0.5)
 GAIN = dict(w=1.0, l=0.5)
 CHARGE_REFP = dict(w=8.0, l=0.13)
@@ -148,26 +150,59 @@ def level_shifter_inputs(net, n):
     slow_nand(net, f"{n}_GN", f"{n}_N", n, f"{n}_P")
 
 
-def boosted_driver(net, control, load_ff, count):
+def boosted_driver(net, control, load_ff, count, off_vss=False):
     """Gate line CTRL_V between VREFN (open) and VB (closed) for switches with one side on VCM.
 
     A cascoded cross-coupled level shifter takes the 0..VDD control into the VREFN..VB domain, so
     no device sees more than VDD. Its output OB falls through the input NMOS (fast) and rises
-    through the cross-coupled PMOS (slow), so every switch opens sooner than it closes.
+    through the cross-coupled PMOS (slow), so every switch opens sooner than it closes. With
+    OFF_VSS the open level is VSS instead of VREFN (see vss_output).
     """
     n = control
     wire = WIRE_PER_GATE * count
     total = load_ff + wire
     w_open = max(0.5, round(total / DRIVER_FF_PER_UM * 4) / 2)
     w_close = max(0.5, w_open / 2)
+    w_pull_up = w_close * 2 if w_close * 2 < w_open else w_close
     net.comment(f"{n} boosted driver, {total:.0f} fF on {n}_V")
     level_shifter_inputs(net, n)
     level_shifter(net, n)
     net.inverter(f"{n}_O1", f"{n}_X", f"{n}_OB", 0.5, max(1.0, w_open), low="VREFN", high="VB")
-    net.inverter(f"{n}_O2", f"{n}_V", f"{n}_X", w_open, w_close * 2 if w_close * 2 < w_open else w_close,
-                 low="VREFN", high="VB")
+    if off_vss:
+        vss_output(net, n, w_open, w_pull_up)
+    else:
+        net.inverter(f"{n}_O2", f"{n}_V", f"{n}_X", w_open, w_pull_up, low="VREFN", high="VB")
     net.add(f"Cw_{n}_V {n}_V VSS {wire:g}f")
     net.add()
+
+
+def vss_output(net, n, w_open, w_pull_up):
+    """Output stage from VB to VSS for switches whose plate can sit at VREFN.
+
+    With the gate at VREFN such a switch has no gate-source voltage and leaks about 2 nA per um
+    from VCM into the plate at fast_hot. Pulling the gate to VSS leaves it 0.2 V below the plate,
+    about 60 times less. VB - VSS is more than VDD, so both sides are cascoded: the PMOS by one
+    with its gate on VREFN, the NMOS by one with its gate on VDD.
+
+    The pull-down takes its gate D from the 0..VDD control. D rises as soon as the control falls,
+    a little before X turns the pull-up off, and wins that short overlap. D falls only a delay
+    after the control rises, once X has turned the pull-up on, so the gate line is never left
+    floating. With D falling at once, the line of HL1 floated for a moment as HL1 closed at
+    fast_hot and went 0.13 V below VSS, which put 1.45 V across the NMOS cascode.
+    """
+    net.inverter(f"{n}_DI1", f"{n}_DE", n, 0.3, 0.6, l=1.0)
+    net.inverter(f"{n}_DI2", f"{n}_DF", f"{n}_DE", 0.3, 0.6, l=1.0)
+    net.pmos(f"{n}_DA", f"{n}_D", n, "VDD", 1.0, 0.13)
+    net.pmos(f"{n}_DB", f"{n}_D", f"{n}_DF", "VDD", 1.0, 0.13)
+    net.nmos(f"{n}_DS", f"{n}_D", n, f"{n}_DM", 1.0, 0.13)
+    net.nmos(f"{n}_DT", f"{n}_DM", f"{n}_DF", "VSS", 1.0, 0.13)
+    net.pmos(f"{n}_O2P", f"{n}_PM", f"{n}_X", "VB", 2 * w_pull_up, 0.13, bulk="VB")
+    net.pmos(f"{n}_O2Q", f"{n}_V", "VREFN", f"{n}_PM", 2 * w_pull_up, 0.13, bulk="VB")
+    net.nmos(f"{n}_O2K", f"{n}_V", "VDD", f"{n}_NQ", 2 * w_open, 0.13)
+    net.nmos(f"{n}_O2N", f"{n}_NQ", f"{n}_D", "VSS", 2 * w_open, 0.13)
+    # shared diffusions of the stacks, estimate
+    for node in ("DM", "PM", "NQ"):
+        net.add(f"Cw_{n}_{node} {n}_{node} VSS 0.5f")
 
 
 def level_shifter(net, n):
@@ -370,7 +405,7 @@ def build_ladder():
         logic_driver(net, control)
     for control in ["RST"] + [f"HL{k}" for k in range(1, STEPS + 1)]:
         load = net.loads.get(f"{control}_V", [0.0, 0])
-        boosted_driver(net, control, load[0], load[1])
+        boosted_driver(net, control, load[0], load[1], off_vss=control in OFF_VSS)
     share_driver(net, "GPAR", 2)
     for k in range(1, STEPS):
         share_driver(net, f"SH{k}", 2)
@@ -442,7 +477,7 @@ def build_sampler():
     net.comment("drivers")
     net.add()
     load = net.loads.get("TOP_V", [0.0, 0])
-    boosted_driver(net, "TOP", load[0], load[1])
+    boosted_driver(net, "TOP", load[0], load[1], off_vss="TOP" in OFF_VSS)
     logic_driver(net, "TOP")
     net.comment("TRK driver, two slow stages first so that the input opens after the top plate")
     net.inverter("TRK_S1", "TRK_1", "TRK", 0.5, 1.0, l=1.0)
