@@ -211,16 +211,16 @@ leak less. ``phase`` and ``cx`` were run again at every crossing, one run at a t
 ff_cold alone (``dac_ladder`` 9039070, ``boost_pump`` 962f179). The other benches were not run
 again on the present cells.
 
-=====================  ===========  ==========  ========  ==========  ==============  ==============
-Figure                 Limit        ss_hot      ff_cold   ff_hot_low  mim_wcs_mos_ff  mim_bcs_mos_ss
-=====================  ===========  ==========  ========  ==========  ==============  ==============
-gap_rise_ns            min 0.4      4.8649      1.6125    2.9899      2.6863          3.2759
-delay_overshoot_v      max 0.1      0.026136    0.044271  0.035391    0.038215        0.029354
-cx_vcm_ff                           59.445      65.012    62.66       66.614          56.045
-cx_shift_ff            -6.4 to 6.4  -2.0082     -10.865 * -4.4838     -4.5111         4.6478
-preamp_gain            min 5        3.7398 *    10.21     4.3663 *    5.6877          7.1274
-preamp_ua                           4.9439      16.653    8.1484      12.131          6.3274
-=====================  ===========  ==========  ========  ==========  ==============  ==============
+=================  ===========  ========  =========  ==========  ==============  ==============
+Figure             Limit        ss_hot    ff_cold    ff_hot_low  mim_wcs_mos_ff  mim_bcs_mos_ss
+=================  ===========  ========  =========  ==========  ==============  ==============
+gap_rise_ns        min 0.4      4.8649    1.6125     2.9899      2.6863          3.2759
+delay_overshoot_v  max 0.1      0.026136  0.044271   0.035391    0.038215        0.029354
+cx_vcm_ff                       59.445    65.012     62.66       66.614          56.045
+cx_shift_ff        -6.4 to 6.4  -2.0082   -10.865 *  -4.4838     -4.5111         4.6478
+preamp_gain        min 5        3.7398 *  10.21      4.3663 *    5.6877          7.1274
+preamp_ua                       4.9439    16.653     8.1484      12.131          6.3274
+=================  ===========  ========  =========  ==========  ==============  ==============
 
 The input capacitance shift is now inside 6.4 fF at four crossings and 10.9 fF at ff_cold (37.4 fF
 before). The preamp gain fell further at the two hot 1.08 V crossings, 3.74 at ss_hot and 4.37 at

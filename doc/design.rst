@@ -82,7 +82,12 @@ after a reset switch closes on a plate at 0.2 or 1.0 V while its other side is a
 Switches with one side on VCM (RST, HLk, TOP) take their gate from a rail VB = VDD + VREFN, made
 by ``boost_pump`` from PH1 and PH2 on a 16 pF reservoir. Each of these controls has a cascoded
 level shifter and an inverter between VREFN and VB, so its gates swing from VREFN (open) to VB
-(closed). The two inputs of each level shifter come from a pair of cross-coupled NAND gates whose
+(closed). TOP and HL1 are the exceptions: their plate sits at VREFN after a full-scale sample,
+where a gate at VREFN leaves the switch with no gate-source voltage and tens of nA of leakage
+at fast_hot, so their gates open to VSS. Their output
+stage spans VB to VSS through a PMOS cascoded with its gate on VREFN and an NMOS cascoded with
+its gate on VDD, and the NMOS pull-down turns off only a short delay after the control rises, so
+the gate line never floats while the switch closes. The two inputs of each level shifter come from a pair of cross-coupled NAND gates whose
 outputs rise together and fall slowly, each only after the other has risen. One input NMOS then
 always holds its side of the latch, which keeps the latch nodes from being pulled below VREFN by
 the turn-off charge while both sides would otherwise float. A gate at VB is within VDD of every node from 0.2 to 1.0 V and gives VDD - 0.4 V of
@@ -99,12 +104,30 @@ VDD with its light terminal on VSS while the switch is off. When the switch clos
 NMOS pulls the gate of the pass PMOS down to the light terminal, the pass PMOS lifts the switch
 gate, and the light terminal moves onto the riding plate. The gate pull-down is cascoded, and the
 light terminal is grounded again only a delay after the control falls, once the gate is down.
+The device that lets the light terminal follow its plate is two 0.5/0.13 um NMOS in series with
+their gate on VSS while the switch is off. A single 0.5 um device there leaked 13 to 23 nA from
+its plate at fast_hot, enough to compress the transfer by 2 LSB at the ends of the range.
 
 The boost rail starts from zero at power-up and needs about eight clock cycles to come up, so
 RST_N must stay low for eight cycles after the supply is up. The boost capacitors of the share
 switches recharge in every cycle that their switch is open, so the first conversion after the
 reset is already right. The first run of ``dclevels`` starts from a discharged circuit with that
 reset, so its first conversion is that case.
+
+Comparator
+----------
+
+The comparator is a preamp, a StrongARM latch clocked by PH2 and an SR latch that holds each
+decision for the sequencer. The preamp is a 12/1 um NMOS pair in weak inversion on ``rppd`` loads,
+with a gain of about 6 to 7 that divides the latch offset. Its input capacitance is part of C_X,
+so it must not move with the residue. At 200 mV one pair device turns off and the Miller charge of
+its gate-drain overlap collapses, which used to take 17 to 21 fF off each comparator node. The
+tail is therefore a saturated mirror that keeps the output common mode in place, a 12/0.13 um
+NMOS from each input to the opposite output cancels the overlap and the channel charge and tracks
+the MOS corner, and clamp followers take over near 120 mV. The input capacitance now stays within
+about 5 fF from 0 to 200 mV of residue at every corner (``cx`` bench), against 6.4 fF for 0.1 LSB
+at codes 127 and 128. A 2.85 um MIM on each input holds the capacitance at balance where the C_X
+trim expects it.
 
 Conversion sequence
 -------------------

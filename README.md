@@ -65,89 +65,106 @@ figure here comes from an extracted layout, and the converter is not signed off.
 ## Results
 
 Figures are from the schematic with estimated plate and wire loads; none comes from the model or
-from an extracted layout. "CI" is the run of `bash .ci/run` on a clean clone of commit 003ac21 on
-2026-12-25 (HOME empty, 57 minutes on 8 cores). "rerun" is `signoff sim signoff/adc.toml BENCH`
-in the checkout on the same day with the final decks; the final commit differs from
-003ac21 only in the two kit-cell decks (`seqcells`, the sequencer half of `power`), the pending
-list and the documents. A row marked open is on the pending list.
+from an extracted layout. They are from the run of `bash .ci/run` on a clean clone of commit
+ca3f5bf on 2026-12-25 (HOME empty, 47 minutes on 8 cores, SIGNOFF OPEN with every failing item on
+the pending list). The CI run of 6b3f02b, which simulates the same cells and decks, printed the
+same figures. A row marked open is on the pending list.
 
-| Row | Limit | tt | slow_cold | fast_hot | Run | State |
-|---|---|---|---|---|---|---|
-| `dc_levels_typical`: largest error of eight DC levels | 1 LSB | 1 | | | CI | met |
-| `dc_levels` | 1 LSB | 1 | 1 | 2 | CI | open at fast_hot |
-| `testmode_code` | 127 to 128 | 128 | 128 | 128 | CI | met |
-| `offset_3sigma`: mean -/+ 3 sigma, 20 samples | 9.4 mV | -4.4 / +4.1 | -4.3 / +4.0 | -5.2 / +5.2 | CI | met |
-| `supply_power`: analog run plus kit-cell sequencer run | 160 uW | 73.0 (27.0 + 46.0) | | | rerun | met |
-| `power_codes` | 1 LSB | 1 (101 for 100) | | | rerun | met |
-| `logic_bench`, `logic_reset` | 0 | 0, 0 | | | CI | met |
-| `dnl`, `missing_codes`, `enob`, `model_agreement` | | | | | | open, model bench not built |
-| `flow_routing`, `flow_setup_slack`, `flow_hold_slack` | | | | | | open, flow not run |
+| Row | Limit | tt | slow_cold | fast_hot | State |
+|---|---|---|---|---|---|
+| `dc_levels_typical`: largest error of eight DC levels | 1 LSB | 1 | | | met |
+| `dc_levels` | 1 LSB | 1 | 1 | 1 | met |
+| `testmode_code` | 127 to 128 | 127 | 128 | 127 | met |
+| `offset_3sigma`: mean -/+ 3 sigma, 20 samples | 9.4 mV | -6.9 / +6.4 | -6.9 / +6.4 | -7.1 / +6.6 | met |
+| `supply_power`: analog run plus kit-cell sequencer run | 160 uW | 74.7 | | | met |
+| `power_codes` | 1 LSB | 1 (101 for 100) | | | met |
+| `logic_bench`, `logic_reset` | 0 | 0, 0 | | | met |
+| `dnl`, `missing_codes`, `enob`, `model_agreement` | | | | | open, model bench not built |
+| `flow_routing`, `flow_setup_slack`, `flow_hold_slack` | | | | | open, flow not run |
 
 The DC levels read at tt 8 40 73 105 150 184 216 248, at slow_cold 7 39 71 103 150 184 216 248
-and at fast_hot 10 41 73 105 149 183 215 246, for levels at the centres of codes 8, 40, 72, 104,
-150, 184, 216 and 248. At fast_hot the DAC's full scale is 1 to 2 % large. Before the C_X trim
-moved from 11.3 to 10.7 um and the level shifters and share-switch boost changed, fast_hot read
-within 1 LSB; the gain-setting capacitor has not been chosen again since.
+and at fast_hot 8 40 73 105 150 184 216 248, for levels at the centres of codes 8, 40, 72, 104,
+150, 184, 216 and 248. At fast_hot the levels used to read compressed about mid-scale (10 and 246
+for 8 and 248), which came from off-state leakage at 125 C in the bootstrap start devices and in
+the top-plate reset and the hold switch of capacitor 1 (`doc/design_notes.rst`).
+
+The offset samples moved between revisions of the cells (3 sigma of 3.4 to 3.8 mV in the CI run
+of 8a0ef33, 6.4 to 7.1 mV here). The mismatch draw of each device follows the order and count of
+the devices in the netlists, so a netlist that gains devices draws other samples; 20 samples give
+the 3 sigma to about 16 %.
 
 The supply power is the sum of two transistor runs made side by side: the analog blocks with the
 co-simulated sequencer, and the sequencer as kit cells alone on the decisions of the same code,
 loaded by the gate area of the switch drivers. The analog run starts with the boost rail charged,
-converts once to settle and measures the second conversion. The kit-cell half runs at reltol 1e-3.
-In the CI run the kit-cell half stopped on "timestep too small" on RST_N; its bench now drives the
-sequencer's inputs straight from the bench sources, and the figure above is from the rerun.
+converts once to settle and measures the second conversion. The kit-cell half runs at reltol 1e-3
+(`signoff sim signoff/adc.toml power --corner tt` on the same cells gave 27.9 uW analog and
+46.7 uW kit-cell sequencer).
 
 Rows of our own:
 
-| Row | Limit | tt | slow_cold | fast_hot | Run | State |
-|---|---|---|---|---|---|---|
-| `mid_scale_step`: DNL of codes 127 and 128 | 0.5 LSB | -0.19 | -0.07 | 0.39 | CI | met |
-| `midconversion_reset`, `_shift` | 127 to 128, 1 code | 127, -1 | 128, 0 | 127, -1 | CI | met |
-| `lower_plate_load`, beyond the MIM's own metal | 0.15 % of C | 0.12 | 0.11 | 0.13 | CI | met |
-| `upper_plate_load` | 0.2 % of C | 0.26 | 0.24 | 0.29 | CI | open |
-| `share_switch`, worst over 0.2 to 1.0 V | 3 kOhm | | 1.20 | | CI | met |
-| `reset_switch` | 3 kOhm | | 6.94 | | CI | open |
-| `share_settling` | 0.25 LSB | 0.52 | 0.43 | 0.96 | CI | open |
-| `reset_settling` | 0.25 LSB | 0.22 | 0.16 | 0.33 | CI | open |
-| `preamp_gain` | at least 5 | 7.63 | 9.16 | 5.59 | CI | met |
-| `comparator_cx_shift` | 6.4 fF | -20.6 | -21.4 | -16.8 | CI | open |
-| `phase_gap`, `phase_gap_slow` | 0.4 ns, 1 ns | 2.67 | 3.00 | 2.96 | CI | met |
-| `bank_wiring` | 0 switches | 0 | | | CI | met |
-| `dac_step_direction` | 0 steps | 0 | | | CI | met |
-| `plate_reset` | 10 mV | 93 | 63 | 131 | CI | open |
-| `injection_ab` | 0.1 LSB | 0.26 | 0.08 | 0.64 | CI | open |
-| `oxide` | 1.32 V | | | 1.40 | CI | open |
-| `x_settle` | 0.1 LSB | | 0.116 | | CI | open |
-| `top_gap` | 0.1 ns | 1.57 | 1.48 | 1.72 | CI | met |
-| `sequencer_break_make`, `sequencer_late_makes` | 0.2 ns, 0 | 6.22, 0 | 7.13, 0 | 6.04, 0 | rerun | met |
+| Row | Limit | tt | slow_cold | fast_hot | State |
+|---|---|---|---|---|---|
+| `mid_scale_step`: DNL of codes 127 and 128 | 0.5 LSB | -0.19 | -0.12 | -0.21 | met |
+| `midconversion_reset`, `_shift` | 127 to 128, 1 code | 127, 0 | 128, 0 | 128, 1 | met |
+| `lower_plate_load`, beyond the MIM's own metal | 0.15 % of C | 0.12 | 0.11 | 0.13 | met |
+| `upper_plate_load` | 0.2 % of C | 0.26 | 0.24 | 0.29 | open |
+| `share_switch`, worst over 0.2 to 1.0 V | 3 kOhm | | 1.19 | | met |
+| `reset_switch` | 3 kOhm | | 6.95 | | open |
+| `share_settling` | 0.25 LSB | 0.50 | 0.42 | 0.67 | open |
+| `reset_settling` | 0.25 LSB | 0.22 | 0.16 | 0.32 | open |
+| `hold_leakage`, droop over one conversion | 0.1 LSB | 0.005 | 0.0006 | 0.20 | open |
+| `preamp_gain` | at least 5 | 6.81 | 7.13 | 5.69 | met |
+| `comparator_cx_shift` | 6.4 fF | -4.0 | 4.6 | -4.5 | met |
+| `phase_gap`, `phase_gap_slow` | 0.4 ns, 1 ns | 2.68 | 3.77 | 2.32 | met |
+| `phase_delay_overshoot` | 0.1 V | 0.035 | 0.025 | 0.045 | met |
+| `bank_wiring` | 0 switches | 0 | | | met |
+| `dac_step_direction` | 0 steps | 0 | | | met |
+| `plate_reset` | 10 mV | 102 | 70 | 140 | open |
+| `injection_ab` | 0.1 LSB | 0.15 | 0.05 | 0.33 | open |
+| `oxide` | 1.32 V | | | 1.41 | open |
+| `x_settle` | 0.1 LSB | | 0.117 | | open |
+| `top_gap` | 0.1 ns | 1.75 | 1.89 | 1.85 | met |
+| `sequencer_break_make`, `sequencer_late_makes` | 0.2 ns, 0 | 5.51, 0 | 7.95, 0 | 4.62, 0 | met |
 
 The sizing table (`doc/sizing.rst`, model, no mismatch) chose a C_X trim of 11.3 um and a
 gain-setting capacitor of 15.3 um. The transistor mid-scale step then moved the trim to 10.7 um,
 where the model's DNL is 0.50, 0.42 and 0.56 LSB at tt, slow_cold and fast_hot; the model and the
 transistors differ at the mid code by up to 0.35 LSB, which is for the agreement bench to explain.
+The preamp has changed since the table was made (its input capacitance at balance moved by +0.02,
+-2.4 and +6.1 fF), and the table has not been run again.
 
 ## CPU time
 
-The CI run of commit 003ac21 took 57 minutes of wall time and 383 CPU minutes (user time of
-`bash .ci/run`) on 8 cores, over the 40-minute limit. The CI run of commit 40a3650, which has the
-final decks, took 55 minutes and 397 CPU minutes and ended SIGNOFF OPEN with every failing item on
-the pending list; its figures are those of the tables above, and its seqcells runs took 16 to 17
-minutes each. Two more ngspice runs of this session shared
-the machine for about 20 minutes of it. The converter cells cost about 5 CPU minutes per simulated
-microsecond, and the three `dclevels` commands, with six converter runs each, take half of the
-CPU time. The table gives the wall time of each run in that CI run, with every bench sharing the
-cores.
+`make test` runs a small monitor beside the sign-off run (`scripts/cpu_monitor.py`). It reads
+the CPU time of every ngspice process of the checkout from `/proc` once a second and prints the
+table below at the end, so each run can lose up to a second. The CI run of commit ca3f5bf took 47
+minutes of wall time and 355 CPU minutes (user time of `bash .ci/run`) on 8 cores, against a
+limit of 40 minutes, and the `dclevels` commands ran for up to 33 minutes each, against 20 (44
+minutes in the CI run of 6b3f02b, with the same cells). Both limits are on the pending list
+(`ci-time`). The converter costs about 5 CPU minutes per simulated microsecond, and the locked
+`dclevels` rows need eight levels and a test-mode conversion from one run per corner, so the three
+`dclevels` commands alone fill the cores for about 20 minutes. The table is from the CI run of
+ca3f5bf.
 
-| Bench | Runs | Wall time per run in CI |
-|---|---|---|
-| dclevels | 3 commands of 6 converter runs side by side | 42 to 43 min |
-| offset | 60 | 2 to 3.5 min |
-| power | 1 command of 2 runs side by side | 17 min (the kit-cell run stopped early) |
-| seqcells | 3 | 10 to 14 min (trapezoidal integration, since replaced; the rerun with gear took about 17 min at slow_cold) |
-| events | 3 | 10 to 11 min |
-| switch_res | 1 | 20 min |
-| settle | 3 | 6 to 7 min |
-| plates, cx, phase, bank, logic | 11 | under 1 min |
-| planted faults (bank, logic) | 2 | 12 s together |
+| Bench | Runs | CPU minutes | Longest run, CPU minutes | Longest run, wall minutes |
+|---|---|---|---|---|
+| dclevels | 3 commands of 6 converter runs side by side | 199.0 | 12.2 | 33.1 |
+| offset | 60 | 55.0 | 1.1 | 3.0 |
+| seqcells | 3 | 39.4 | 13.9 | 15.6 |
+| events | 3 | 22.2 | 7.7 | 9.2 |
+| power | 1 command of 2 runs side by side | 18.0 | 9.8 | 12.1 |
+| settle | 3 | 8.8 | 3.1 | 3.1 |
+| switch_res | 1 | 8.0 | 8.0 | 8.8 |
+| leakage | 3 | 1.5 | 0.6 | 0.6 |
+| plates | 3 | 1.3 | 0.4 | 0.4 |
+| bank (with the planted fault's run) | 2 | 0.3 | 0.1 | 0.1 |
+| cx | 3 | 0.2 | 0.1 | 0.1 |
+| phase | 3 | 0.1 | 0.0 | 0.0 |
+| all ngspice runs | 104 | 353.7 | | |
+
+The logic bench and the planted sequencer fault run in Icarus Verilog, and the faults stage took
+11 s for both planted faults. We measured reltol 1e-3, trapezoidal integration, a looser trtol and KLU on the converter,
+and each either stopped some runs on "timestep too small" or saved little (`doc/design_notes.rst`).
 
 ## Running it
 
