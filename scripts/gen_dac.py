@@ -179,9 +179,9 @@ def boosted_driver(net, control, load_ff, count, off_vss=False):
 def vss_output(net, n, w_open, w_pull_up):
     """Output stage from VB to VSS for switches whose plate can sit at VREFN.
 
-    With the gate at VREFN such a switch has no gate-source voltage and leaks about 2 nA per um
-    from VCM into the plate at fast_hot. Pulling the gate to VSS leaves it 0.2 V below the plate,
-    about 60 times less. VB - VSS is more than VDD, so both sides are cascoded: the PMOS by one
+    With the gate at VREFN such a switch has no gate-source voltage and leaks from VCM into the
+    plate at fast_hot, about 13 nA per um at 0.5 um and 2 nA per um at 0.13 um. Pulling the gate to
+    VSS leaves it 0.2 V below the plate, about 60 times less. VB - VSS is more than VDD, so both sides are cascoded: the PMOS by one
     with its gate on VREFN, the NMOS by one with its gate on VDD.
 
     The pull-down takes its gate D from the 0..VDD control. D rises as soon as the control falls,
