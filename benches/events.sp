@@ -3,8 +3,8 @@ DAC plate events over one conversion and the reset after it, with the co-simulat
 * The sampler, ladder, boost pump, phase generator and sequencer run from power-up through the
 * reset cycles, one conversion and the next reset. DEC comes from the bench as a fixed pattern,
 * d = 1 0 0 1 1 0 1 0 (code 154), and the input sits at the centre of that code, so every plate
-* takes the voltages of a real conversion without a comparator decision. The preamp loads the
-* comparator nodes as in the converter.
+* takes the voltages of a real conversion without a comparator decision. The comparator loads the
+* comparator nodes as in the converter, and its decision goes nowhere.
 .include netlist/sar_logic_cosim.spice
 
 * With XSPICE devices in the circuit ngspice tightens trtol from 7 to 1. At 2 every figure of this
@@ -62,15 +62,15 @@ Xlogic vdd vss clk ph1 rst_n test dec trk flp top ce0 cs1 cs2 cs3 cs4 cs5 cs6 cs
 + rst hl1 hl2 hl3 hl4 hl5 hl6 hl7 hl8 chg gpar sh1 sh2 sh3 sh4 sh5 sh6 sh7
 + xs1 xs2 xs3 xs4 xs5 xs6 xs7 xx1 xx2 xx3 xx4 xx5 xx6 xx7 pen d0 d1 d2 d3 d4 d5 d6 d7 eoc sar_logic
 Xpreamp vdd vss xn xp prep pren pen preamp
+Xlatch vdd vss prep pren latp latn ph2 strongarm
+Xsr vdd vss latn latp dec_latch decb_latch sr_latch
 
-* Estimated wire loads, as in the converter. The latch is left out, and its input pair is an
-* estimated 10 fF on each preamp output.
+* estimated wire loads, as in the converter
 Cw_xp xp 0 6f
 Cw_xn xn 0 6f
 Cw_prep prep 0 3f
 Cw_pren pren 0 3f
-Cl_prep prep 0 10f
-Cl_pren pren 0 10f
+Cw_dec_latch dec_latch 0 5f
 Cw_ph1 ph1 0 15f
 Cw_ph2 ph2 0 10f
 
@@ -85,18 +85,24 @@ Xprobe probe_d probe_g probe_s 0 sg13_lv_nmos w=8u l=0.13u ng=2
 .control
 set num_threads=1
 
-* Terminals of every MOS device of the sampler, the ladder and the boost pump, listed from this
-* run's own netlists for the oxide check, each flagged when it hangs on the boost domain (every
-* bootstrapped switch, boosted driver and boost circuit, and the whole pump). A failed listing
-* leaves the count at zero.
+* Terminals of every MOS device of every block in the deck, listed from this run's own netlists
+* for the oxide check, each flagged when it hangs on the boost domain (every bootstrapped switch,
+* boosted driver and boost circuit, and the whole pump). A failed listing leaves the count at zero.
 set oxide_count = 0
-shell python3 $ROOT/benches/oxide_devices.py run.sp cells.spice oxide_devices.ngs vb vdd:vss:vcm:vrefp:vrefn xpump xsampler xladder xpump
+shell python3 $ROOT/benches/oxide_devices.py run.sp cells.spice oxide_devices.ngs vb vdd:vss:vcm:vrefp:vrefn xpump xsampler xladder xpump xpreamp xlatch xsr xphase
 source oxide_devices.ngs
 if $oxide_count eq 0
   echo "events: no device list for the oxide check"
   quit 1
 end
 save $oxide_nodes
+
+* Delay nodes of the switch controls, first inverter outputs and the stages after them
+set delay_nodes = ( xladder.gpar_e xladder.gpar_f xladder.sh1_e xladder.sh1_f xladder.sh2_e xladder.sh2_f
++ xladder.sh3_e xladder.sh3_f xladder.sh4_e xladder.sh4_f xladder.sh5_e xladder.sh5_f xladder.sh6_e
++ xladder.sh6_f xladder.sh7_e xladder.sh7_f xladder.hl1_de xladder.hl1_df xsampler.top_de
++ xsampler.top_df xsampler.trk_1 xsampler.trk_2 xsampler.trk_3 xsampler.trk_4 )
+save $delay_nodes
 
 * plates, clocks and comparator nodes; a sourced script drops the saves made before it
 save vdd vss vcm vb vrefn clk ph1 ph2 xp xn vprobe_d#branch probe_g probe_s
@@ -253,39 +259,64 @@ let x_settle_lsb = abs(x_strobe - x_settled)/lsb
 let x_strobe_mv = x_strobe/1m
 let x_settled_mv = x_settled/1m
 
-* Oxide: largest |Vgs| and |Vgd| over the whole run, power-up included, of every device on the
-* boost domain, and for reference of every device of the three blocks. A node missing from the
-* saved data leaves the peak at -1 and fails the bench.
-echo "Devices with a gate more than the supply plus 50 mV from their drain or source"
+* Oxide: largest voltage across the gate oxide of every device over the whole run, power-up
+* included, from the gate to the drain, to the source, and to the bulk where the gate is on the
+* accumulation side of it. The boost domain's own worst is printed for reference. A node missing
+* from the saved data leaves the peak at -1 and fails the bench.
+*
+* Drain-source: largest |Vds| of a boost-domain device while it conducts, taken as its gate more
+* than 0.3 V (about the threshold at fast_hot) past the lower terminal of an NMOS or the upper
+* terminal of a PMOS.
+echo "Devices with a gate more than the supply plus 50 mV from their drain, source or bulk"
 let oxide_max_v = 0
 let oxide_time = 0
 set oxide_device = none
-let oxide_all_v = 0
-let oxide_all_time = 0
-set oxide_all_device = none
+let oxide_boost_v = 0
+set oxide_boost_device = none
+let boost_vds_max_v = 0
+let boost_vds_time = 0
+set boost_vds_device = none
 let n = 1
 repeat $oxide_count
   set d = $oxide_drains[$&n]
   set g = $oxide_gates[$&n]
   set s = $oxide_sources[$&n]
+  set b = $oxide_bulks[$&n]
+  set pmos = $oxide_pmos[$&n]
   set boost = $oxide_boost[$&n]
   unlet stress
   let peak = -1
-  let stress = max(abs(v($g) - v($d)), abs(v($g) - v($s)))
+  let polarity = 1 - 2*$pmos
+  let stress = max(max(abs(v($g) - v($d)), abs(v($g) - v($s))), polarity*(v($b) - v($g)))
   let peak = vecmax(stress)
   if peak lt 0
     echo "events: no data for the terminals of $oxide_names[$&n]"
     quit 1
   end
-  if peak gt oxide_all_v
-    let oxide_all_v = peak
-    set oxide_all_device = $oxide_names[$&n]
-    let oxide_all_time = vecmax(time*(stress ge peak))
-  end
-  if $boost eq 1 and peak gt oxide_max_v
+  if peak gt oxide_max_v
     let oxide_max_v = peak
     set oxide_device = $oxide_names[$&n]
     let oxide_time = vecmax(time*(stress ge peak))
+  end
+  if $boost eq 1
+    if peak gt oxide_boost_v
+      let oxide_boost_v = peak
+      set oxide_boost_device = $oxide_names[$&n]
+    end
+    let vds = abs(v($d) - v($s))
+    let middle = (v($d) + v($s))/2
+    let drive = polarity*(v($g) - middle) + vds/2
+    let vds = vds*(drive gt 0.3)
+    let vds_peak = vecmax(vds)
+    if vds_peak gt boost_vds_max_v
+      let boost_vds_max_v = vds_peak
+      set boost_vds_device = $oxide_names[$&n]
+      let boost_vds_time = vecmax(time*(vds ge vds_peak))
+    end
+    if vds_peak gt 2*half
+      let over_ns = vecmax(time*(vds ge vds_peak))/1n
+      echo "  $oxide_names[$&n], drain-source while conducting: $&vds_peak V at $&over_ns ns"
+    end
   end
   if peak gt 2*half + 50m
     let over_ns = vecmax(time*(stress ge peak))/1n
@@ -298,9 +329,31 @@ repeat $oxide_count
   let n = n + 1
 end
 let oxide_time_ns = oxide_time/1n
-let oxide_all_time_ns = oxide_all_time/1n
-echo "oxide: $oxide_boost_count boost devices, worst $oxide_device at $&oxide_time_ns ns"
-echo "oxide: all $oxide_count devices, worst $oxide_all_device at $&oxide_all_time_ns ns"
+let boost_vds_time_ns = boost_vds_time/1n
+echo "oxide: all $oxide_count devices, worst $oxide_device at $&oxide_time_ns ns"
+echo "oxide: $oxide_boost_count boost devices, worst $oxide_boost_device"
+echo "drain-source: worst conducting boost device $boost_vds_device at $&boost_vds_time_ns ns"
+
+* Swing of the delay nodes past either rail
+let delay_overshoot_v = -1
+let delay_overshoot_time = 0
+set delay_worst = none
+let supply = v(vdd)
+foreach node $delay_nodes
+  let past = max(v($node) - supply, -v($node))
+  let peak = vecmax(past)
+  if peak gt delay_overshoot_v
+    let delay_overshoot_v = peak
+    set delay_worst = $node
+    let delay_overshoot_time = vecmax(time*(past ge peak))
+  end
+end
+if delay_overshoot_v lt -0.5
+  echo "events: no delay node was read"
+  quit 1
+end
+let delay_overshoot_ns = delay_overshoot_time/1n
+echo "delay nodes: worst $delay_worst at $&delay_overshoot_ns ns"
 
 set plates = ( ua1 ua2 ua3 ua4 ua5 ua6 ua7 xladder.ua8 ub1 ub2 ub3 ub4 ub5 ub6 ub7 xladder.ub8
 + xladder.la1 xladder.la2 xladder.la3 xladder.la4 xladder.la5 xladder.la6 xladder.la7 xladder.la8
@@ -436,9 +489,10 @@ echo "x_settled_mv = $&x_settled_mv"
 echo "oxide_time_ns = $&oxide_time_ns"
 echo "plate_reset_mv = $&plate_reset_mv"
 echo "injection_ab_lsb = $&injection_ab_lsb"
-echo "oxide_all_v = $&oxide_all_v"
-echo "oxide_all_time_ns = $&oxide_all_time_ns"
 echo "oxide_max_v = $&oxide_max_v"
+echo "oxide_boost_v = $&oxide_boost_v"
+echo "boost_vds_max_v = $&boost_vds_max_v"
+echo "delay_overshoot_v = $&delay_overshoot_v"
 echo "x_settle_lsb = $&x_settle_lsb"
 echo "top_gap_ns = $&top_gap_ns"
 rusage time

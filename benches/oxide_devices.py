@@ -2,8 +2,9 @@
 """List the MOS devices under chosen instances of a deck, with their flattened terminal nodes.
 
 The events bench calls this from its .control block before the transient and sources the output,
-an ngspice script that sets the nodes to save and, per device, its name, drain, gate and source,
-so that the oxide check covers every device of the listed blocks without naming any by hand.
+an ngspice script that sets the nodes to save and, per device, its name, drain, gate, source,
+bulk and type, so that the oxide check covers every device of the listed blocks without naming
+any by hand.
 The script writes its output file itself, because ngspice's shell command keeps a redirection.
 
 Each device is also flagged when it belongs to the boost domain. That domain starts at the boost
@@ -39,6 +40,9 @@ class Device:
 
     def terminals(self):
         return (self.name, self.drain, self.gate, self.source)
+
+    def nodes(self):
+        return (self.drain, self.gate, self.source, self.bulk)
 
 
 def logical_lines(text):
@@ -205,12 +209,14 @@ def ngspice_script(devices, ground):
     def name(node):
         return ground if node == "0" else node
 
-    nodes = sorted({name(n) for device in devices for n in device.terminals()[1:]})
+    nodes = sorted({name(n) for device in devices for n in device.nodes()})
     columns = {
         "oxide_names": [device.name for device in devices],
         "oxide_drains": [name(device.drain) for device in devices],
         "oxide_gates": [name(device.gate) for device in devices],
         "oxide_sources": [name(device.source) for device in devices],
+        "oxide_bulks": [name(device.bulk) for device in devices],
+        "oxide_pmos": ["1" if device.pmos else "0" for device in devices],
         "oxide_boost": ["1" if device.boost else "0" for device in devices],
         "oxide_nodes": nodes,
     }

@@ -43,6 +43,11 @@ NODE_RESET = dict(wn=0.5, wp=1.0, l=0.5)
 TRACK = dict(wn=8.0, wp=16.0, l=0.5)
 FLIP = dict(wn=8.0, wp=16.0, l=0.5)
 BOOST_CAP_W = 10.0
+# Delay stages take their delay from a 4 um MIM on the output, not from a long channel. With 1 um
+# channels a 100 ps control edge dumped the channel charge onto the light output and kicked it
+# 0.4 V past the rail at fast_hot, which put the next gate 1.7 V from its drain.
+DELAY = dict(wn=0.3, wp=0.6, l=0.3)
+DELAY_LOAD_W = 4.0
 
 # gate capacitance of an on device, overlaps included (fF per um2 of W*L)
 GATE_FF_PER_UM2 = 10.5
@@ -97,6 +102,10 @@ class Netlist:
     def inverter(self, name, out, inp, wn, wp, l=0.13, high="VDD", low="VSS", bulk_p=None):
         self.nmos(f"{name}N", out, inp, low, wn, l)
         self.pmos(f"{name}P", out, inp, high, wp, l, bulk=bulk_p or high)
+
+    def delay_stage(self, name, out, inp, size=DELAY):
+        self.inverter(name, out, inp, size["wn"], size["wp"], l=size["l"])
+        self.capacitor(f"{name}L", out, "VSS", DELAY_LOAD_W)
 
 
 def logic_driver(net, control, source=None):
@@ -190,8 +199,8 @@ def vss_output(net, n, w_open, w_pull_up):
     floating. With D falling at once, the line of HL1 floated for a moment as HL1 closed at
     fast_hot and went 0.13 V below VSS, which put 1.45 V across the NMOS cascode.
     """
-    net.inverter(f"{n}_DI1", f"{n}_DE", n, 0.3, 0.6, l=1.0)
-    net.inverter(f"{n}_DI2", f"{n}_DF", f"{n}_DE", 0.3, 0.6, l=1.0)
+    net.delay_stage(f"{n}_DI1", f"{n}_DE", n)
+    net.delay_stage(f"{n}_DI2", f"{n}_DF", f"{n}_DE")
     net.pmos(f"{n}_DA", f"{n}_D", n, "VDD", 1.0, 0.13)
     net.pmos(f"{n}_DB", f"{n}_D", f"{n}_DF", "VDD", 1.0, 0.13)
     net.nmos(f"{n}_DS", f"{n}_D", n, f"{n}_DM", 1.0, 0.13)
@@ -236,9 +245,9 @@ def share_driver(net, control, count):
     n = control
     net.comment(f"{n} share driver")
     net.inverter(f"{n}_I1", f"{n}_N", n, 1.0, 2.0)
-    # delay of about 1 ns at slow_cold, long channels
-    net.inverter(f"{n}_E1", f"{n}_E", n, 0.3, 0.6, l=1.0)
-    net.inverter(f"{n}_E2", f"{n}_F", f"{n}_E", 0.3, 0.6, l=1.0)
+    # delay of about 1 ns at slow_cold
+    net.delay_stage(f"{n}_E1", f"{n}_E", n)
+    net.delay_stage(f"{n}_E2", f"{n}_F", f"{n}_E")
     net.nmos(f"{n}_RA", f"{n}_R", n, "VSS", 0.5, 0.13)
     net.nmos(f"{n}_RB", f"{n}_R", f"{n}_F", "VSS", 0.5, 0.13)
     net.pmos(f"{n}_RC", f"{n}_RM", n, "VDD", 1.0, 0.13)
@@ -479,11 +488,9 @@ def build_sampler():
     load = net.loads.get("TOP_V", [0.0, 0])
     boosted_driver(net, "TOP", load[0], load[1], off_vss="TOP" in OFF_VSS)
     logic_driver(net, "TOP")
-    net.comment("TRK driver, two slow stages first so that the input opens after the top plate")
-    net.inverter("TRK_S1", "TRK_1", "TRK", 0.5, 1.0, l=1.0)
-    net.inverter("TRK_S2", "TRK_2", "TRK_1", 0.5, 1.0, l=1.0)
-    net.inverter("TRK_S3", "TRK_3", "TRK_2", 0.5, 1.0, l=1.0)
-    net.inverter("TRK_S4", "TRK_4", "TRK_3", 0.5, 1.0, l=1.0)
+    net.comment("TRK driver, four delay stages first so that the input opens after the top plate")
+    for stage in range(1, 5):
+        net.delay_stage(f"TRK_S{stage}", f"TRK_{stage}", f"TRK_{stage - 1}" if stage > 1 else "TRK")
     logic_driver(net, "TRK", source="TRK_4")
     for control in ["FLP", "CE0"] + [f"CS{k}" for k in range(1, STEPS)] + [f"CX{k}" for k in range(1, STEPS)]:
         logic_driver(net, control)

@@ -91,11 +91,20 @@ def test_script_lists_every_device_and_each_node_once():
     assert lists["oxide_gates"][2] == "xfirst.out"
     assert lists["oxide_sources"][14] == "vss"
     assert lists["oxide_boost"][:9] == ["1"] * 8 + ["0"]
+    assert lists["oxide_bulks"][:4] == ["vb", "vss", "vss", "vss"]
+    assert lists["oxide_pmos"][:9] == ["1", "0", "0", "0", "1", "0", "0", "0", "1"]
     assert "0" not in lists["oxide_nodes"]
     assert len(lists["oxide_nodes"]) == len(set(lists["oxide_nodes"])) == 13
     assert "set oxide_count = 45" in text.splitlines()
     assert "set oxide_boost_count = 40" in text.splitlines()
     assert text.startswith("*ng_script\n")
+
+
+def test_a_well_off_every_terminal_is_saved():
+    lists = script_lists(oxide_devices.ngspice_script(listing(["xfirst", "xboot"])[4:], "vss"))
+    assert lists["oxide_bulks"] == ["vss", "xboot.p", "vss", "vdd"]
+    assert lists["oxide_pmos"] == ["0", "1", "0", "1"]
+    assert "xboot.p" in lists["oxide_nodes"]
 
 
 def test_unknown_instance_fails():
