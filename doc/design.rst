@@ -61,8 +61,54 @@ and then stay inside the chain. The ``plates`` bench prints both loads at every 
 During a share both lower plates are held on VCM (HLk and HL(k+1)) and one switch joins the upper
 plates, so the sharing loop is one share switch and two hold switches, and only one narrow switch
 per share hangs on the upper plates. A lower plate stays on VCM from the reset until its capacitor
-is inserted, so no capacitor ever floats on both plates, where a few fC of switch charge would move
-both plates by tens of millivolts.
+is inserted.
+
+Insertion of a capacitor
+------------------------
+
+Each of capacitors 1 to 7 floats on both plates once, at its insertion. Its upper plate has
+floated since its share ended. The hold switch HLk opens at the CLK edge that starts step k, and the crossbar
+(XSk or XXk) and the comparator-node switch (CSk or CXk) close at PH1, one non-overlap gap later
+(2.3 to 3.8 ns over the corners). The two switches cannot overlap, because the crossbar would
+then join the stack node to VCM through the hold switch.
+
+In that gap the two plates and the 8 pF between them form an island whose only capacitance to
+the rest of the circuit is the plate loads, about 25 fF in all. The channel and overlap charge
+of the opening hold switch, a few fC, lands on the lower plate, and both plates move down
+together by that charge over the plate loads. The capacitor's own voltage barely changes,
+because the 8 pF between the plates dwarfs the upper plate's load. The events bench reads the
+plates just before PH1 (schematic, commit 2e0aff1):
+
+.. list-table:: Plates in the insertion gap, ``events`` bench (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Worst plate against VCM (``plate_reset_mv``)
+     - A - B of the lower plates at full weight (``injection_ab_lsb``)
+   * - tt
+     - 101.9 mV
+     - 0.150 LSB
+   * - slow_cold
+     - 70.0 mV
+     - 0.052 LSB
+   * - fast_hot
+     - 140.0 mV
+     - 0.330 LSB
+
+When the crossbar and the comparator-node switch close, the island's extra charge joins the node
+between the new capacitor and the stack behind it, where it moves the comparator node by roughly
+the charge over C, well under a millivolt per step. The A and B hold switches have the same gate
+drive and both lower plates start at VCM, so most of it is common mode. The A - B figure above
+counts the whole difference of the two lower plates as a differential step, which is an upper
+bound. The plate figure also holds the sampling top plates at the sampling instant, which the
+same runs read 37, 32 and 41 mV from VCM at tt, slow_cold and fast_hot (``top_reset_mv``).
+That is far more than the top-plate switch's own charge over 8 pF, and its cause is not found
+yet.
+
+The hold switch's charge is not cancelled yet, so ``plate_reset`` and ``injection_ab`` are still
+open. A half-size dummy on the lower plate would cancel it, but the dummy is on through the whole
+conversion and its channel loads the floating plate far past the lower-plate budget (the design
+notes give the attempts).
 
 Bootstrapped switches
 ---------------------
@@ -78,6 +124,13 @@ sized for equal N and P channel charge at VCM so that their injection cancels.
 
 No gate may be more than VDD from either terminal of its device, also in the first nanoseconds
 after a reset switch closes on a plate at 0.2 or 1.0 V while its other side is at VCM.
+
+The events bench checks this on every device of every block over a conversion, gate to drain,
+to source and to bulk, and checks the drain-source voltage of every conducting device in the
+boost domain. Fast control edges are a hazard here. A delay inverter with long channels dumps its
+channel charge onto its light output when a 100 ps edge turns it off, so the delay stages of the
+switch controls (share, gain capacitor, the TOP and HL1 pull-downs and TRK) are short-channel
+inverters whose delay comes from a 4 um MIM on their output, as in the phase generator.
 
 Switches with one side on VCM (RST, HLk, TOP) take their gate from a rail VB = VDD + VREFN, made
 by ``boost_pump`` from PH1 and PH2 on a 16 pF reservoir. Each of these controls has a cascoded

@@ -433,3 +433,181 @@ rail is still 50 mV short of VDD + VREFN, so HL1 did not pull the plate to VCM w
 cycle and capacitor 1 took too little charge. HL1 is back at 6/0.5 um. Its leakage at fast_hot is
 now cut by the VSS off level alone (``leak_droop_lsb`` 0.197 against 0.189 LSB with the short
 channel).
+
+Delay inverters of the switch controls kicked past the rails
+-------------------------------------------------------------
+
+Once the oxide check read every device of the pump, sampler and ladder, not only the boost domain,
+the events bench read 1.777 V at fast_hot (schematic, commit e432f35). The worst were the second
+delay inverters of every share and gain-capacitor control (``SHk_E2``, ``GPAR_E2``), and after
+them the delay stages of the TOP and HL1 pull-downs and of TRK at 1.66 to 1.72 V. Each delay stage
+was a 0.3/0.6 um (TRK 0.5/1 um) inverter with 1 um channels and nothing on its output but the next
+gate. When a 100 ps control edge turned its conducting device off, the channel charge landed on
+that light output and kicked it about 0.4 V past the rail, the gate-drain kick that the phase
+generator's delay nodes had met before. Each stage is now a 0.3/0.6 um inverter with 0.3 um
+channels and a 4 um ``cap_cmim`` on its output. In a testbench of the drivers alone (not kept) the share
+delay came out at 0.58 to 0.63 ns at fast_hot and 1.06 to 1.07 ns at slow_cold (0.59 to 0.77 and
+0.57 to 0.79 ns before), and the worst delay node stayed 0.06 V past the rail. A first try with
+0.65 um channels was slower (1.8 to 1.9 ns at slow_cold) and left ``TRK_1`` 0.098 V past the rail
+in the events bench at fast_hot. The ``control_delay_overshoot`` row now holds these nodes to
+0.1 V, and the events bench on commit 2e0aff1 reads 0.043, 0.031 and 0.061 V at tt, slow_cold
+and fast_hot. ``top_gap`` went from 1.85 to 1.30 ns at fast_hot with the faster TRK stages.
+
+The oxide check now covers the comparator
+-----------------------------------------
+
+The events bench lists every device of the sampler, ladder, pump, preamp, StrongARM latch, SR
+latch and phase generator, and reads gate to bulk as well where the gate is on the accumulation
+side. The latch and SR latch replaced the bench's estimated 10 fF on each preamp output. That
+showed the latch's kickback: when PH2 falls and the latch resets, the preamp outputs rise from
+about 1.27 V to 2.11 V at fast_hot through the gate-drain capacitance of the latch's 6/1 um input
+pair, and decay over about 10 ns through the 88 kOhm loads. That puts 1.57 V across the preamp's
+input pair and clamp followers and 1.48 V across its neutralisation devices. The latch and SR
+latch nodes also swing 0.19 V past VDD at their own edges (1.51 V). None of these is fixed yet.
+
+Share bootstrap cascode carries its turn-off current at 1.5 V
+--------------------------------------------------------------
+
+The ``boost_drain_source`` row reads the drain-source voltage of every boost-domain device while
+its gate is more than 0.3 V past its source. The worst is the cascode of each share switch's gate
+pull-down (``SHk_A_K``, ``GPAR_A_K``), 1.476 V at fast_hot, 1.530 V at tt and 1.517 V at slow_cold. Its
+gate is on VDD, so before the switch opens its source sits a threshold below VDD while its drain,
+the switch gate, is at the riding plate plus VDD. When the pull-down turns on, the source falls
+to VSS while the gate line is still up, and the cascode starts to conduct with at least the
+riding plate plus a threshold across it, more than 1.32 V for a plate near 1.0 V, however slowly
+the pull-down turns on. The pass PMOS of each bootstrap (``_T``, 1.40 V) and the start device
+(``_S``, 1.34 V) also conduct with a little more than VDD across them at turn-on. None of these
+is fixed yet.
+
+Hold switch charge at insertion cannot be cancelled on the lower plate
+-----------------------------------------------------------------------
+
+Each capacitor floats on both plates for one non-overlap gap at its insertion (see the design
+document), and the hold switch's charge moves both plates by 70 to 140 mV. Three ways to cancel
+it were tried.
+
+A half-size NMOS dummy on each lower plate, gated by the complement of the hold gate line (a new
+VREFN..VB inverter from ``HLk_V``, so that the dummy turns on only as its switch turns off),
+cancels the charge but stays on through the whole conversion. Its channel then loads the floating
+plate through its gate line, and the plates bench at fast_hot read 23.0 fF on the lower plate of
+capacitor 4 (0.32 % of C) and 31.6 fF on capacitor 1 (0.44 %), against 8.1 and 9.3 fF without it
+and a budget of 0.15 %.
+
+A small switch that opens a delay after the hold switch, through an ``rhigh`` resistor and a MIM
+on its gate, lets the hold switch's charge drain to VCM first. In a testbench of one A and B pair
+with its driver and lumped plate loads (8 fF lower, 16 fF upper, no longer kept), the lower plate
+moved 181 mV at fast_hot and 118 mV at slow_cold with the hold switch alone, and with a 1/0.5 um
+late switch 5.8 mV and 22 mV 2 ns after the opening. But the late switch was still turning off
+then, and the plate ended 24 mV and 33 mV off, so it must open before PH1 with about a third of
+the charge left. A 0.5/0.5 um late switch that finishes within the gap left 34 mV and 37 mV.
+
+A PMOS beside each hold switch, opening at the same time, cancels only the overlap charge,
+because with its gate at VSS and its channel at VCM it carries little channel charge. The same
+testbench read 117 to 166 mV at fast_hot and 99 to 110 mV at slow_cold for 4 um PMOS of 0.5 to
+1.5 um length.
+
+Any element that cancels a few fC with a gate or control swing of about 1.3 V adds 2 to 3 fF to
+the lower plate, and capacitor 1's lower plate has 1.5 fF left under its 0.15 % at fast_hot. So
+``plate_reset`` and ``injection_ab`` stay open until the lower plates get lighter or the
+insertion order changes.
+
+Devices over VDD + 50 mV at fast_hot
+------------------------------------
+
+The events bench at fast_hot on commit 2e0aff1 (schematic) lists 88 of its 910 devices with a
+gate more than 1.37 V from drain, source or bulk. The table gives each peak and the time at which
+it occurs. Cycle n of the conversion begins at 697.5 + 62.5 n ns. Before
+the delay stages were loaded, the same bench without the comparator in the check read 124
+devices and 1.777 V (commit e432f35).
+
+.. csv-table::
+   :header: "Device", "Boost domain", "Peak (V)", "Time (ns)"
+
+   ``xpreamp.xm1``, no, 1.574, 1200.8
+   ``xpreamp.xmc1``, no, 1.574, 1200.8
+   ``xsr.xmn9``, no, 1.510, 12.7
+   ``xsr.xmp9``, no, 1.510, 12.7
+   ``xsr.xmn7``, no, 1.510, 1637.7
+   ``xsr.xmp7``, no, 1.510, 1637.7
+   ``xlatch.xm8``, no, 1.507, 12.7
+   ``xlatch.xm7``, no, 1.507, 1637.7
+   ``xpreamp.xmn2``, no, 1.479, 763.2
+   ``xpreamp.xmn1``, no, 1.479, 763.2
+   ``xpreamp.xm2``, no, 1.479, 763.2
+   ``xpreamp.xmc2``, no, 1.479, 763.2
+   ``xladder.xmsh1_b_s``, yes, 1.408, 1827.5
+   ``xladder.xmsh2_b_s``, yes, 1.407, 890.0
+   ``xladder.xmsh3_b_s``, yes, 1.407, 1015.0
+   ``xladder.xmsh4_b_s``, yes, 1.407, 1140.0
+   ``xladder.xmsh5_b_s``, yes, 1.407, 1265.0
+   ``xladder.xmsh4_a_s``, yes, 1.407, 1140.0
+   ``xladder.xmsh5_a_s``, yes, 1.407, 1265.0
+   ``xladder.xmsh6_b_s``, yes, 1.407, 1390.0
+   ``xladder.xmsh7_a_s``, yes, 1.407, 1452.5
+   ``xladder.xmsh7_b_s``, yes, 1.407, 1452.5
+   ``xladder.xmsh3_a_s``, yes, 1.407, 1015.0
+   ``xladder.xmsh6_a_s``, yes, 1.407, 1390.0
+   ``xladder.xmsh2_a_s``, yes, 1.407, 890.0
+   ``xladder.xmsh1_a_s``, yes, 1.407, 1827.5
+   ``xladder.xmsh1_b_u``, no, 1.406, 1827.5
+   ``xladder.xmgpar_b_s``, yes, 1.405, 577.5
+   ``xladder.xmgpar_a_c``, yes, 1.405, 1639.9
+   ``xladder.xmgpar_b_c``, yes, 1.404, 1639.9
+   ``xladder.xmsh2_b_u``, no, 1.404, 890.0
+   ``xladder.xmsh3_b_u``, no, 1.404, 1015.0
+   ``xladder.xmsh4_b_u``, no, 1.404, 1140.0
+   ``xladder.xmsh5_b_u``, no, 1.404, 1265.0
+   ``xladder.xmsh5_a_u``, no, 1.404, 1265.0
+   ``xladder.xmsh7_b_u``, no, 1.404, 1452.5
+   ``xladder.xmsh4_a_u``, no, 1.404, 1140.0
+   ``xladder.xmsh6_b_u``, no, 1.404, 1390.0
+   ``xladder.xmsh7_a_u``, no, 1.404, 1452.5
+   ``xladder.xmsh6_a_u``, no, 1.404, 1390.0
+   ``xladder.xmsh3_a_u``, no, 1.404, 1015.0
+   ``xladder.xmsh2_a_u``, no, 1.404, 890.0
+   ``xladder.xmsh1_a_u``, no, 1.404, 1827.5
+   ``xladder.xmgpar_a_s``, yes, 1.403, 577.5
+   ``xladder.xmgpar_b_u``, no, 1.403, 577.5
+   ``xladder.xmsh6_a_c``, yes, 1.402, 1389.9
+   ``xladder.xmsh6_b_c``, yes, 1.402, 1389.9
+   ``xladder.xmsh7_a_c``, yes, 1.402, 1452.4
+   ``xladder.xmsh7_b_c``, yes, 1.402, 1452.4
+   ``xladder.xmsh5_a_c``, yes, 1.402, 1264.9
+   ``xladder.xmsh5_b_c``, yes, 1.402, 1264.9
+   ``xladder.xmsh2_a_c``, yes, 1.402, 889.9
+   ``xladder.xmsh4_a_c``, yes, 1.402, 1139.9
+   ``xladder.xmsh2_b_c``, yes, 1.402, 889.9
+   ``xladder.xmsh4_b_c``, yes, 1.402, 1139.9
+   ``xladder.xmsh3_a_c``, yes, 1.402, 1014.9
+   ``xladder.xmsh3_b_c``, yes, 1.402, 1014.9
+   ``xladder.xmsh1_a_c``, yes, 1.402, 1827.4
+   ``xladder.xmsh1_b_c``, yes, 1.402, 1827.4
+   ``xladder.xmhl1_gps``, no, 1.400, 577.4
+   ``xladder.xmhl2_gps``, no, 1.400, 577.4
+   ``xladder.xmhl3_gps``, no, 1.400, 577.4
+   ``xladder.xmhl4_gps``, no, 1.400, 577.4
+   ``xladder.xmhl5_gps``, no, 1.400, 577.4
+   ``xladder.xmhl6_gps``, no, 1.400, 577.4
+   ``xladder.xmhl7_gps``, no, 1.400, 577.4
+   ``xladder.xmhl8_gps``, no, 1.400, 577.4
+   ``xladder.xmrst_gps``, no, 1.400, 577.4
+   ``xladder.xmgpar_a_u``, no, 1.399, 577.5
+   ``xsampler.xmtop_gps``, no, 1.399, 702.4
+   ``xpump.xmlpa1``, yes, 1.398, 1202.4
+   ``xpump.xmtvp2``, yes, 1.398, 1202.4
+   ``xpump.xmlpa2``, yes, 1.397, 1421.1
+   ``xpump.xmtvp1``, yes, 1.397, 1421.1
+   ``xpump.xmtvn2``, yes, 1.396, 1202.4
+   ``xpump.xmtvn1``, yes, 1.396, 1358.6
+   ``xpump.xmlpb1``, yes, 1.382, 1356.2
+   ``xpump.xmlpb2``, yes, 1.381, 1450.0
+   ``xpump.xma9n``, yes, 1.380, 168.8
+   ``xpump.xmb9n``, yes, 1.379, 512.5
+   ``xpump.xma4n``, yes, 1.377, 1827.4
+   ``xpump.xmb4n``, yes, 1.376, 608.6
+   ``xpump.xma9p``, yes, 1.376, 168.8
+   ``xpump.xmb9p``, yes, 1.375, 512.5
+   ``xpump.xma4p``, yes, 1.374, 1827.4
+   ``xpump.xmb4p``, yes, 1.373, 608.6
+   ``xpump.xma8n``, yes, 1.372, 1452.3
+   ``xpump.xmb8n``, yes, 1.371, 983.6
