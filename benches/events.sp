@@ -109,7 +109,7 @@ save vdd vss vcm vb vrefn clk ph1 ph2 xp xn vprobe_d#branch probe_g probe_s
 save ua1 ua2 ua3 ua4 ua5 ua6 ua7 xladder.ua8 ub1 ub2 ub3 ub4 ub5 ub6 ub7 xladder.ub8
 save xladder.la1 xladder.la2 xladder.la3 xladder.la4 xladder.la5 xladder.la6 xladder.la7 xladder.la8
 save xladder.lb1 xladder.lb2 xladder.lb3 xladder.lb4 xladder.lb5 xladder.lb6 xladder.lb7 xladder.lb8
-save sp sn xsampler.top_v xsampler.trk_h xsampler.trk_l top rst chg hl1 hl2 hl3 hl4 hl5 hl6 hl7 hl8
+save sp sn xsampler.bp xsampler.bn xsampler.top_v xsampler.trk_h xsampler.trk_l top rst chg hl1 hl2 hl3 hl4 hl5 hl6 hl7 hl8
 
 * A failed transient leaves no time vector, so finished keeps the value set here.
 let finished = 0
@@ -226,6 +226,28 @@ end
 let top_reset_v = max(abs(sp_open - vcm_open), abs(sn_open - vcm_open))
 let top_reset_mv = top_reset_v/1m
 
+* For reference, the change of each sampling capacitor's own voltage from 1 ns before the top-plate
+* switch opens to the moment the top plates are read above. The bottom plate hangs on the 1 kOhm
+* source and moves with the top plate for the first ns, so only this change stays in the sample.
+let t_before = t_top - 1n
+let held = vector(4)
+let opened = vector(4)
+let k = 0
+foreach node sp xsampler.bp sn xsampler.bn
+  let value = -10
+  meas tran value find v($node) at=$&t_before
+  let held[k] = value
+  let value = -10
+  meas tran value find v($node) at=$&t_open
+  let opened[k] = value
+  let k = k + 1
+end
+if vecmin(held) lt -1 or vecmin(opened) lt -1
+  echo "events: the sampling capacitors were not read across the sampling instant"
+  quit 1
+end
+let top_charge_mv = max(abs((opened[0] - opened[1]) - (held[0] - held[1])), abs((opened[2] - opened[3]) - (held[2] - held[3])))/1m
+
 * Comparator node at the last strobe. The strobe of cycle 13 would come as long after its clock
 * edge as it did in cycle 12. The stretched cycle strobes a period later, and XP - XN just before
 * that is taken as the settled value.
@@ -340,17 +362,19 @@ let delay_overshoot_time = 0
 set delay_worst = none
 let supply = v(vdd)
 foreach node $delay_nodes
+  unlet past
+  let peak = -10
   let past = max(v($node) - supply, -v($node))
   let peak = vecmax(past)
+  if peak lt -5
+    echo "events: no data for the delay node $node"
+    quit 1
+  end
   if peak gt delay_overshoot_v
     let delay_overshoot_v = peak
     set delay_worst = $node
     let delay_overshoot_time = vecmax(time*(past ge peak))
   end
-end
-if delay_overshoot_v lt -0.5
-  echo "events: no delay node was read"
-  quit 1
 end
 let delay_overshoot_ns = delay_overshoot_time/1n
 echo "delay nodes: worst $delay_worst at $&delay_overshoot_ns ns"
@@ -484,6 +508,7 @@ echo "vb_start_v = $&vb_start"
 echo "vb_end_v = $&vb_end"
 echo "vth_top_mv = $&vth_mv"
 echo "top_reset_mv = $&top_reset_mv"
+echo "top_charge_mv = $&top_charge_mv"
 echo "x_strobe_mv = $&x_strobe_mv"
 echo "x_settled_mv = $&x_settled_mv"
 echo "oxide_time_ns = $&oxide_time_ns"
