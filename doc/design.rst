@@ -100,10 +100,15 @@ between the new capacitor and the stack behind it, where it moves the comparator
 the charge over C, well under a millivolt per step. The A and B hold switches have the same gate
 drive and both lower plates start at VCM, so most of it is common mode. The A - B figure above
 counts the whole difference of the two lower plates as a differential step, which is an upper
-bound. The plate figure also holds the sampling top plates at the sampling instant, which the
-same runs read 37, 32 and 41 mV from VCM at tt, slow_cold and fast_hot (``top_reset_mv``).
-That is far more than the top-plate switch's own charge over 8 pF, and its cause is not found
-yet.
+bound.
+
+The plate figure also holds the sampling top plates at the sampling instant, which the same runs
+read 37, 32 and 41 mV from VCM at tt, slow_cold and fast_hot (``top_reset_mv``). That is a
+transient, not a residue. The bottom plate hangs on the 1 kOhm source (about 10 ns with 8 pF),
+so the top-plate switch's turn-off charge first moves both plates of the sampling capacitor
+together, like the island above, and the input switch opens about 1.3 to 2.6 ns later. The
+capacitor's own voltage changes by only 0.79, 0.63 and 0.91 mV (``top_charge_mv``, same
+corners, events bench of commit 01614f1), and that is what the sample keeps, alike on both sides.
 
 The hold switch's charge is not cancelled yet, so ``plate_reset`` and ``injection_ab`` are still
 open. A half-size dummy on the lower plate would cancel it, but the dummy is on through the whole
