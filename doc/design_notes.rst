@@ -445,8 +445,8 @@ was a 0.3/0.6 um (TRK 0.5/1 um) inverter with 1 um channels and nothing on its o
 gate. When a 100 ps control edge turned its conducting device off, the channel charge landed on
 that light output and kicked it about 0.4 V past the rail, the gate-drain kick that the phase
 generator's delay nodes had met before. Each stage is now a 0.3/0.6 um inverter with 0.3 um
-channels and a 4 um ``cap_cmim`` on its output. In a testbench of the drivers alone (not kept) the share
-delay came out at 0.58 to 0.63 ns at fast_hot and 1.06 to 1.07 ns at slow_cold (0.59 to 0.77 and
+channels and a 4 um ``cap_cmim`` on its output. In a testbench of the drivers alone (not kept)
+the share delay came out at 0.58 to 0.63 ns at fast_hot and 1.06 to 1.07 ns at slow_cold (0.59 to 0.77 and
 0.57 to 0.79 ns before), and the worst delay node stayed 0.06 V past the rail. A first try with
 0.65 um channels was slower (1.8 to 1.9 ns at slow_cold) and left ``TRK_1`` 0.098 V past the rail
 in the events bench at fast_hot. The ``control_delay_overshoot`` row now holds these nodes to
@@ -470,8 +470,8 @@ Share bootstrap cascode carries its turn-off current at 1.5 V
 
 The ``boost_drain_source`` row reads the drain-source voltage of every boost-domain device while
 its gate is more than 0.3 V past its source. The worst is the cascode of each share switch's gate
-pull-down (``SHk_A_K``, ``GPAR_A_K``), 1.476 V at fast_hot, 1.530 V at tt and 1.517 V at slow_cold. Its
-gate is on VDD, so before the switch opens its source sits a threshold below VDD while its drain,
+pull-down (``SHk_A_K``, ``GPAR_A_K``), 1.476 V at fast_hot, 1.530 V at tt and 1.517 V at
+slow_cold. Its gate is on VDD, so before the switch opens its source sits a threshold below VDD while its drain,
 the switch gate, is at the riding plate plus VDD. When the pull-down turns on, the source falls
 to VSS while the gate line is still up, and the cascode starts to conduct with at least the
 riding plate plus a threshold across it, more than 1.32 V for a plate near 1.0 V, however slowly
@@ -498,8 +498,8 @@ on its gate, lets the hold switch's charge drain to VCM first. In a testbench of
 with its driver and lumped plate loads (8 fF lower, 16 fF upper, no longer kept), the lower plate
 moved 181 mV at fast_hot and 118 mV at slow_cold with the hold switch alone, and with a 1/0.5 um
 late switch 5.8 mV and 22 mV 2 ns after the opening. But the late switch was still turning off
-then, and the plate ended 24 mV and 33 mV off, so it must open before PH1 with about a third of
-the charge left. A 0.5/0.5 um late switch that finishes within the gap left 34 mV and 37 mV.
+then, which it must not be when PH1 closes the crossbar, and the plate ended 24 mV and 33 mV off.
+A 0.5/0.5 um late switch on a faster gate delay ended 34 mV and 37 mV off.
 
 A PMOS beside each hold switch, opening at the same time, cancels only the overlap charge,
 because with its gate at VSS and its channel at VCM it carries little channel charge. The same
@@ -516,8 +516,8 @@ Devices over VDD + 50 mV at fast_hot
 
 The events bench at fast_hot on commit 2e0aff1 (schematic) lists 88 of its 910 devices with a
 gate more than 1.37 V from drain, source or bulk. The table gives each peak and the time at which
-it occurs. Cycle n of the conversion begins at 697.5 + 62.5 n ns. Before
-the delay stages were loaded, the same bench without the comparator in the check read 124
+it occurs. Cycle n of the conversion begins at 697.5 + 62.5 n ns. Before the delay stages were
+loaded, the same bench without the comparator in the check read 124
 devices and 1.777 V (commit e432f35).
 
 .. csv-table::
