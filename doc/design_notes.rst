@@ -439,19 +439,19 @@ Delay inverters of the switch controls kicked past the rails
 
 Once the oxide check read every device of the pump, sampler and ladder, not only the boost domain,
 the events bench read 1.777 V at fast_hot (schematic, commit e432f35). The worst were the second
-delay inverters of every share and gain-capacitor control (``SHk_E2``, ``GPAR_E2``), and after
-them the delay stages of the TOP and HL1 pull-downs and of TRK at 1.66 to 1.72 V. Each delay stage
-was a 0.3/0.6 um (TRK 0.5/1 um) inverter with 1 um channels and nothing on its output but the next
-gate. When a 100 ps control edge turned its conducting device off, the channel charge landed on
-that light output and kicked it about 0.4 V past the rail, the gate-drain kick that the phase
+delay inverters of every share and gain-capacitor control (``SHk_E2``, ``GPAR_E2``), and after them
+the delay stages of the TOP and HL1 pull-downs and of TRK at 1.66 to 1.72 V. Each delay stage was a
+0.3/0.6 um (TRK 0.5/1 um) inverter with 1 um channels and nothing on its output but the next gate.
+When a 100 ps control edge turned its conducting device off, the channel charge landed on that
+light output and kicked it about 0.4 V past the rail, the gate-drain kick that the phase
 generator's delay nodes had met before. Each stage is now a 0.3/0.6 um inverter with 0.3 um
-channels and a 4 um ``cap_cmim`` on its output. In a testbench of the drivers alone (not kept)
-the share delay came out at 0.58 to 0.63 ns at fast_hot and 1.06 to 1.07 ns at slow_cold (0.59 to 0.77 and
-0.57 to 0.79 ns before), and the worst delay node stayed 0.06 V past the rail. A first try with
+channels and a 4 um ``cap_cmim`` on its output. In a testbench of the drivers alone (not kept) the
+share delay came out at 0.58 to 0.63 ns at fast_hot and 1.06 to 1.07 ns at slow_cold (0.59 to 0.77
+and 0.57 to 0.79 ns before), and the worst delay node stayed 0.06 V past the rail. A first try with
 0.65 um channels was slower (1.8 to 1.9 ns at slow_cold) and left ``TRK_1`` 0.098 V past the rail
-in the events bench at fast_hot. The ``control_delay_overshoot`` row now holds these nodes to
-0.1 V, and the events bench on commit 2e0aff1 reads 0.043, 0.031 and 0.061 V at tt, slow_cold
-and fast_hot. ``top_gap`` went from 1.85 to 1.30 ns at fast_hot with the faster TRK stages.
+in the events bench at fast_hot. The ``control_delay_overshoot`` row now holds these nodes to 0.1
+V, and the events bench on commit 2e0aff1 reads 0.043, 0.031 and 0.061 V at tt, slow_cold and
+fast_hot. ``top_gap`` went from 1.85 to 1.30 ns at fast_hot with the faster TRK stages.
 
 The oxide check now covers the comparator
 -----------------------------------------
@@ -470,14 +470,14 @@ Share bootstrap cascode carries its turn-off current at 1.5 V
 
 The ``boost_drain_source`` row reads the drain-source voltage of every boost-domain device while
 its gate is more than 0.3 V past its source. The worst is the cascode of each share switch's gate
-pull-down (``SHk_A_K``, ``GPAR_A_K``), 1.476 V at fast_hot, 1.530 V at tt and 1.517 V at
-slow_cold. Its gate is on VDD, so before the switch opens its source sits a threshold below VDD while its drain,
-the switch gate, is at the riding plate plus VDD. When the pull-down turns on, the source falls
-to VSS while the gate line is still up, and the cascode starts to conduct with at least the
+pull-down (``SHk_A_K``, ``GPAR_A_K``), 1.476 V at fast_hot, 1.530 V at tt and 1.517 V at slow_cold.
+Its gate is on VDD, so before the switch opens its source sits a threshold below VDD while its
+drain, the switch gate, is at the riding plate plus VDD. When the pull-down turns on, the source
+falls to VSS while the gate line is still up, and the cascode starts to conduct with at least the
 riding plate plus a threshold across it, more than 1.32 V for a plate near 1.0 V, however slowly
 the pull-down turns on. The pass PMOS of each bootstrap (``_T``, 1.40 V) and the start device
-(``_S``, 1.34 V) also conduct with a little more than VDD across them at turn-on. None of these
-is fixed yet.
+(``_S``, 1.34 V) also conduct with a little more than VDD across them at turn-on. None of these is
+fixed yet.
 
 Hold switch charge at insertion cannot be cancelled on the lower plate
 -----------------------------------------------------------------------
