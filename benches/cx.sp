@@ -119,6 +119,7 @@ if failed = 0
   echo "preamp_ua = $&current"
 else
   echo "cx: a measure found no value"
+  quit 1
 end
 .endc
 .end

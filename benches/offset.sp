@@ -90,10 +90,12 @@ repeat 9
   meas tran outp find v(latp) at=64.5n
   meas tran outn find v(latn) at=64.5n
   if abs(decided - 0.5 * v(vdd)[0]) lt 0.3 * v(vdd)[0]
-    echo "error: the decision is not at a logic level"
+    echo "offset: the decision is not at a logic level"
+    quit 1
   end
   if abs(outp - outn) lt 0.6 * v(vdd)[0]
-    echo "error: the strongarm has not decided"
+    echo "offset: the strongarm has not decided"
+    quit 1
   end
   if decided gt 0.5 * v(vdd)[0]
     let high = middle
@@ -104,7 +106,8 @@ end
 
 * A bracket still at an end of the range means the comparator never changed its mind.
 if (low le -0.02) or (high ge 0.02)
-  echo "error: offset outside the search range"
+  echo "offset: the threshold is outside the search range"
+  quit 1
 end
 let offset = 1000 * (low + high) / 2
 echo "offset_mv = $&offset"

@@ -18,6 +18,13 @@ RINN inns inn 1k
 CPH1 ph1 0 20f $ estimated sequencer clock input and wire
 CPH2 ph2 0 10f $ estimated wire to the comparator
 
+* Start state
+* The clock is low at the operating point, so PH1 is low, PH2 high and the latch evaluates with INP
+* above INN. Without a first guess the operating point converged only through the transient fallback.
+.nodeset v(xpg.clkb)={vdd} v(xpg.clkd)=0 v(xpg.a1)=0 v(xpg.a2)={vdd} v(xpg.a3)=0 v(xpg.a4)={vdd}
++ v(ph1)=0 v(xpg.nb1)={vdd} v(xpg.b1)={vdd} v(xpg.b2)=0 v(xpg.b3)={vdd} v(xpg.b4)=0 v(ph2)={vdd}
+.ic v(outn)=0 v(outp)={vdd}
+
 .control
 set num_threads=1
 save vdd clk ph1 ph2 xpg.a2 xpg.a3 xpg.b2 xpg.b3
@@ -52,6 +59,7 @@ if tph1_rise > tclk_rise and tph2_fall > tclk_rise and tph1_fall > tph1_rise and
   echo "delay_overshoot_v = $&overshoot"
 else
   echo "phase: an edge was not found in the second cycle"
+  quit 1
 end
 .endc
 .end

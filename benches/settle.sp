@@ -131,6 +131,25 @@ let b6 = v(UB6) - v(xladder.LB6)
 let b7 = v(UB7) - v(xladder.LB7)
 let b8 = v(xladder.UB8) - v(xladder.LB8)
 
+* Differential and common-mode voltage of each pair. The comparator sees the difference, and
+* the common mode of every inserted pair lands on both comparator nodes alike.
+let d1 = a1 - b1
+let d2 = a2 - b2
+let d3 = a3 - b3
+let d4 = a4 - b4
+let d5 = a5 - b5
+let d6 = a6 - b6
+let d7 = a7 - b7
+let d8 = a8 - b8
+let m1 = (a1 + b1)/2
+let m2 = (a2 + b2)/2
+let m3 = (a3 + b3)/2
+let m4 = (a4 + b4)/2
+let m5 = (a5 + b5)/2
+let m6 = (a6 + b6)/2
+let m7 = (a7 + b7)/2
+let m8 = (a8 + b8)/2
+
 * plates against VCM
 let pa2 = v(UA2) - @vcm[dc]
 let pa3 = v(UA3) - @vcm[dc]
@@ -153,13 +172,16 @@ let qb8 = v(xladder.LB8) - @vcm[dc]
 let vbrail = v(vb)
 
 * resample on a 50 ps grid so that a time is an index
-linearize a1 a2 a3 a4 a5 a6 a7 a8 b1 b2 b3 b4 b5 b6 b7 b8 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pb2 pb3 pb4 pb5 pb6 pb7 pb8 qa1 qa8 qb1 qb8 vbrail
+linearize a1 a2 a3 a4 a5 a6 a7 a8 b1 b2 b3 b4 b5 b6 b7 b8 d1 d2 d3 d4 d5 d6 d7 d8 m1 m2 m3 m4 m5 m6 m7 m8 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pb2 pb3 pb4 pb5 pb6 pb7 pb8 qa1 qa8 qb1 qb8 vbrail
 let grid = 50p
 let vref_a = @vrefp[dc] - @vcm[dc]
 let vref_b = @vrefn[dc] - @vcm[dc]
 let period = 62.5n
 let t14 = 8*period
-let lsb = 3.125m
+* The reset residue is read on each plate pair alone, in half the converter's LSB. The shares are
+* read on the differential voltage in the converter's LSB.
+let side_lsb = 3.125m
+let lsb = 6.25m
 * read 1.5 ns after a switch opens, when it is off and the next one is not yet on
 let settle = 1.5n
 
@@ -169,7 +191,7 @@ let reset_residue_lsb = 0
 foreach k 2 3 4 5 6 7 8
   let cap_a = a$k
   let cap_b = b$k
-  let reset_residue_lsb = max(reset_residue_lsb, max(abs(cap_a[n]), abs(cap_b[n]))/lsb)
+  let reset_residue_lsb = max(reset_residue_lsb, max(abs(cap_a[n]), abs(cap_b[n]))/side_lsb)
 end
 
 * every plate against VCM just after RST opens; capacitor 1's upper plates are left out as above,
@@ -202,22 +224,38 @@ let k = 1
 foreach next 2 3 4 5 6 7 8
   let n_end = floor((t14 + (slot_end[k] - 2)*period + settle)/grid + 0.5)
   let n_start = floor((t14 + (slot_end[k - 1] - 2)*period + settle)/grid + 0.5)
-  foreach side a b
-    if k = 1
-      let error = ({$side}1[n_end] - {$side}2[n_end])/2
-    else
-      let giver = {$side}$&k
-      let taker = {$side}$next
-      let error = taker[n_end] - giver[n_start]/2
-    end
-    let error_lsb = abs(error)/lsb
-    let share_error_lsb = max(share_error_lsb, error_lsb)
-    echo "pair $&k, side $side: $&error_lsb LSB"
+  if k = 1
+    let error = (d1[n_end] - d2[n_end])/2
+  else
+    let giver = d$&k
+    let taker = d$next
+    let error = taker[n_end] - giver[n_start]/2
   end
+  let error_lsb = abs(error)/lsb
+  let share_error_lsb = max(share_error_lsb, error_lsb)
+  echo "pair $&k: $&error_lsb LSB"
+  let k = k + 1
+end
+
+* Common mode that the stack puts on both comparator nodes, capacitor by capacitor in the order of
+* insertion, each read after its last share. The worst partial sum is kept, because each decision
+* sees the stack up to its own capacitor.
+let stack_cm = 0
+let stack_cm_mv = 0
+let k = 1
+while k le 8
+  let slot = min(k, 7)
+  let n_end = floor((t14 + (slot_end[slot] - 2)*period + settle)/grid + 0.5)
+  let pair_cm = m$&k
+  let stack_cm = stack_cm + pair_cm[n_end]
+  let stack_cm_mv = max(stack_cm_mv, 1000*abs(stack_cm))
+  let pair_cm_mv = 1000*pair_cm[n_end]
+  echo "capacitor $&k: common mode $&pair_cm_mv mV"
   let k = k + 1
 end
 
 echo "share_error_lsb = $&share_error_lsb"
+echo "stack_cm_mv = $&stack_cm_mv"
 echo "reset_residue_lsb = $&reset_residue_lsb"
 echo "charge_settle_pct = $&charge_settle_pct"
 echo "charge_error_pct = $&charge_error_pct"

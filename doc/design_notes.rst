@@ -433,3 +433,87 @@ rail is still 50 mV short of VDD + VREFN, so HL1 did not pull the plate to VCM w
 cycle and capacitor 1 took too little charge. HL1 is back at 6/0.5 um. Its leakage at fast_hot is
 now cut by the VSS off level alone (``leak_droop_lsb`` 0.197 against 0.189 LSB with the short
 channel).
+
+Offset sigma doubled with the top-plate driver change
+-----------------------------------------------------
+
+The offset's 3 sigma went from 3.4 to 3.8 mV (CI run of 8a0ef33) to 6.4 to 7.1 mV (CI run of
+6b3f02b), and the only change to the cells of the offset bench was the output stage of the TOP
+driver, which now opens the top-plate switches to VSS. We split the offset at tt by block. Each run
+was the ``offset`` deck that ``signoff sim signoff/adc.toml offset --corner tt`` writes, with the
+kit's mismatch switched off (``mm_ok=0``) on every device outside one block, seeds 1 to 10.
+
+==========================================================  ========  ============
+Mismatch only in                                            Samples   Sigma (mV)
+==========================================================  ========  ============
+every block (the sign-off run, seeds 1 to 20)               20        2.22
+``dac_sampler`` (switches, drivers, capacitors)             10        0.04
+``preamp``                                                  10        1.87
+``strongarm`` and ``sr_latch``                              10        0.65
+``boost_pump`` and ``phase_gen``                            10        0.00
+==========================================================  ========  ============
+
+The sampler reads within the bisection's 0.08 mV step in every sample, so the top-plate switch and
+its driver carry none of it, and nothing was changed there. The preamp's input pair carries almost
+all of it. We read the drawn ``delvto`` of every preamp and latch device from an operating point of
+each sign-off sample, and the offset follows the pair's threshold difference as
+1.07 x (XM1 - XM2) - 0.12 mV, with a correlation of 0.955. What is left (0.66 mV sigma) is the
+latch.
+
+The kit gives the 12/1 um pair a threshold difference of 1.59 mV sigma. Seeds 1 to 20 drew 1.98 mV
+on the present netlists, and 1.15 mV with the sampler netlist of 8a0ef33 put back in its place.
+The draw of each device follows the count of devices ahead of it in the netlist, and the new output
+stage added ten devices to ``dac_sampler``, which comes first, so the same seeds gave the pair other
+draws. Samples 6 and 17 alone put -5.0 and -4.1 mV on the pair, and without sample 6 the offset
+sigma is 1.79 mV. The factor of two is therefore the draw, and neither figure is the design's own.
+
+From the kit's sigma and the fitted slope, the offset sigma is about
+sqrt((1.07 x 1.59)^2 + 0.66^2) = 1.83 mV at tt, or 5.5 mV for 3 sigma. Getting nearer 4.7 mV means
+a larger preamp pair. Twice the gate area takes the pair to 1.1 mV and the offset to about 4.1 mV
+for 3 sigma, but the pair's gate is the largest MOS part of C_X, so the C_X trim and the MOS share
+of C_X have to be worked out again with it.
+
+Benches that only echoed their own errors
+-----------------------------------------
+
+The offset deck checked each trial for a decision away from a logic level, a StrongARM that had
+not decided and a bracket left at the end of the search range, but it only echoed a line and went
+on. Sign-off voids a run on an ngspice error or on a failed measure that other lines use, not on a
+printed word, so a comparator that never decides read about 20 mV as a valid sample. Every check
+of this kind in ``offset``, ``cx`` and ``phase`` now ends the run with ``quit 1``, and the non-zero
+exit voids it. ``tests/test_bench_checks.py`` runs the offset deck's own control section on a
+stand-in comparator (``tests/cases/offset_standin.sp``) and asserts that a decision at mid-rail, a
+latch left in reset and a threshold outside the range each fail the run, while a stand-in that
+trips at +3 or -5 mV reads that threshold.
+
+Phase bench solved its operating point only by the transient fallback
+---------------------------------------------------------------------
+
+The CI run noted that the ``phase`` bench's operating point converged only through ngspice's
+transient fallback, which can leave a latch or a delay node unsettled at the start. The deck now
+gives the phase generator the logic levels of a low clock as a first guess (``.nodeset``), as the
+offset bench does, and starts the StrongARM on the decision that its inputs ask for. Run without
+these lines at slow_cold, the deck failed gmin and source stepping and took the fallback, and with
+them the operating point converges directly at all three corners.
+
+Share settling read the common mode of the stack
+------------------------------------------------
+
+The ``settle`` bench judged each side of a share on its own, against 3.125 mV, half the
+converter's LSB. Every share leaves both capacitors of a pair low by about the same charge (about
+15 fC at fast_hot, taken by the boost network and the share switch), so at fast_hot each side read
+0.56 to 0.67 of that LSB while the difference that the comparator sees was within 0.05 LSB of its
+half. The row now reads a_k - b_k against half of a_(k-1) - b_(k-1) in the 6.25 mV LSB. On the
+present cells ``share_error_lsb`` is 0.032, 0.064 and 0.044 LSB at tt, slow_cold and fast_hot
+(``signoff sim signoff/adc.toml settle --corner tt,slow_cold,fast_hot``), so the row is met.
+
+The common mode does not cancel in the stack, though. The common mode of each pair, (a_k + b_k)/2,
+is -1.3 to -3.8 mV, and the stack adds them up on both comparator nodes in the order of insertion.
+It now has a row of its own, ``stack_common_mode``, the worst partial sum of (a_k + b_k)/2. The
+limit is the shift that moves the charge on a comparator node by 0.1 LSB. One LSB of input puts
+3.125 mV on each 8 pF sampling capacitor, so a tenth of it is 2.5 fC, and over the comparator's
+largest input capacitance at VCM (64.2 fF, ``cx_vcm_ff`` at fast_hot) that is 38.9 mV. The stack
+reads 20.3, 16.0 and 27.2 mV at tt, slow_cold and fast_hot. Note that the limit counts only the
+comparator's own input, as the ``cx`` bench measures it. With the C_X trim's MIM counted too (274
+fF of C_X at VCM at tt in the sizing table) the same 2.5 fC is 9.1 mV, which the stack exceeds at
+every corner.

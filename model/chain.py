@@ -525,6 +525,22 @@ def linearity(edges, lsb=LSB):
     return dnl, inl
 
 
+def mid_scale_step(edges):
+    """DNL of codes 127 and 128 on the end-point LSB, averaged, as the test-mode conversion reads it.
+
+    A first step larger than the sum of the later ones widens both codes, so the figure is then
+    positive. The end-point LSB leaves the gain error out, as the transistor figure does.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.shape != (255,) or not np.all(np.isfinite(edges)):
+        raise ValueError("the mid-scale step needs the 255 transition voltages of an 8-bit code")
+    lsb = (edges[-1] - edges[0]) / 254
+    if not lsb > 0:
+        raise ValueError("the transitions do not rise")
+    widths = (edges[127] - edges[126], edges[128] - edges[127])
+    return float(np.mean(widths) / lsb - 1.0)
+
+
 def summary(edges, lsb=LSB):
     """Worst |DNL|, worst |INL|, missing codes and gain error at both ends, all in LSB."""
     dnl, inl = linearity(edges, lsb)

@@ -38,7 +38,9 @@ def start(folder):
 def evaluate(job):
     corner, cxtrim_w, cg_w = job
     stack = chain.Stack.from_figures(figures[corner], cxtrim_w, cg_w)
-    result = chain.summary(chain.transitions(stack))
+    edges = chain.transitions(stack)
+    result = chain.summary(edges)
+    result["mid_step"] = chain.mid_scale_step(edges)
     return (corner, round(cxtrim_w, 4), round(cg_w, 4)), result
 
 
@@ -141,6 +143,8 @@ def main():
         gain_half, gain_step = arguments.gain
         pairs = [(x, g) for x in grid(best_trim, half, step) for g in grid(cg_centre, gain_half, gain_step)]
         results = sweep(pool, pairs)
+        shipped = (cxtrim_0, cg_0)
+        results.update(sweep(pool, [shipped]))
 
     print("\nDNL is the worst |DNL| in LSB, mis the missing codes, g_top and g_bot the gain error in LSB at the")
     print("top and bottom transitions. No mismatch.\n")
@@ -164,7 +168,14 @@ def main():
         r = results[(corner, *choice)]
         print(f"  {corner:11s} DNL {r['dnl']:.3f} LSB, INL {r['inl']:.3f} LSB, missing codes {r['missing']}, "
               f"gain error {r['gain_top']:+.2f} LSB at the top and {r['gain_bottom']:+.2f} LSB at the bottom")
-    print(f"\n{len(coarse) + 1 + len(pairs)} pairs at {len(CORNERS)} corners in {time.time() - started:.0f} s")
+
+    print(f"\nshipped pair, the netlists' cxtrim_w = {shipped[0]:g} um and cg_w = {shipped[1]:g} um. The mid-scale step is")
+    print("the DNL of codes 127 and 128 on the end-point LSB, as the test-mode conversion reads it.")
+    for corner in CORNERS:
+        r = results[(corner, *shipped)]
+        print(f"  {corner:11s} DNL {r['dnl']:.3f} LSB, INL {r['inl']:.3f} LSB, missing codes {r['missing']}, "
+              f"gain error {r['gain_top']:+.2f} / {r['gain_bottom']:+.2f} LSB, mid-scale step {r['mid_step']:+.3f} LSB")
+    print(f"\n{len(coarse) + 2 + len(pairs)} pairs at {len(CORNERS)} corners in {time.time() - started:.0f} s")
 
 
 if __name__ == "__main__":

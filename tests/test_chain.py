@@ -252,3 +252,29 @@ def test_linearity_refuses_a_garbled_ramp(edges):
 def test_figures_case_file_is_complete():
     # every key the model reads is present, so the refusal tests above start from a good file
     chain.stack_arguments(copy.deepcopy(figures()))
+
+
+# Mid-scale step
+
+def test_mid_scale_step_of_an_ideal_ramp():
+    assert chain.mid_scale_step(IDEAL_EDGES) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("spread", [0.2, -0.15])
+def test_mid_scale_step_follows_the_first_step(spread):
+    # both halves moved apart by spread/2 LSB each way: codes 127 and 128 gain spread/2 each
+    edges = IDEAL_EDGES.copy()
+    edges[127:] += spread / 2 * LSB
+    edges[:127] -= spread / 2 * LSB
+    expected = (1 + spread / 2) / (1 + spread / 254) - 1
+    assert chain.mid_scale_step(edges) == pytest.approx(expected, rel=1e-9)
+
+
+def test_mid_scale_step_ignores_the_gain():
+    assert chain.mid_scale_step(IDEAL_EDGES * 1.03 + 0.002) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("edges", [IDEAL_EDGES[:200], np.where(IDEAL_EDGES > 0, np.nan, IDEAL_EDGES), -IDEAL_EDGES])
+def test_mid_scale_step_refuses_a_garbled_ramp(edges):
+    with pytest.raises(ValueError):
+        chain.mid_scale_step(edges)
