@@ -466,6 +466,9 @@ The draw of each device follows the count of devices ahead of it in the netlist,
 stage added ten devices to ``dac_sampler``, which comes first, so the same seeds gave the pair other
 draws. Samples 6 and 17 alone put -5.0 and -4.1 mV on the pair, and without sample 6 the offset
 sigma is 1.79 mV. The factor of two is therefore the draw, and neither figure is the design's own.
+The row itself is unchanged by this, at -6.9 / +6.4, -6.9 / +6.4 and -7.1 / +6.6 mV (mean -/+
+3 sigma) at tt, slow_cold and fast_hot
+(``signoff sim signoff/adc.toml offset --corner tt,slow_cold,fast_hot``).
 
 From the kit's sigma and the fitted slope, the offset sigma is about
 sqrt((1.07 x 1.59)^2 + 0.66^2) = 1.83 mV at tt, or 5.5 mV for 3 sigma. Getting nearer 4.7 mV means
