@@ -47,8 +47,10 @@ Xcx5 CX5 bank_control n=11
 Xcx6 CX6 bank_control n=12
 Xcx7 CX7 bank_control n=13
 
-Xsampler VDD 0 VB VREFN VIP VIN VCM XP XN SP SN UA UA UA UA UA UA UA UB UB UB UB UB UB UB
-+ OFF OFF OFF CE0 CS1 CS2 CS3 CS4 CS5 CS6 CS7 CX1 CX2 CX3 CX4 CX5 CX6 CX7 dac_sampler
+.include netlist/dac.spice
+Xdac VDD 0 VB VREFN VIP VIN VCM XP XN SP SN UA UA UA UA UA UA UA UB UB UB UB UB UB UB OFF OFF OFF
++ CE0 CS1 CS2 CS3 CS4 CS5 CS6 CS7 CX1 CX2 CX3 CX4 CX5 CX6 CX7 VREFN VDD VDD VDD VDD VDD VDD VDD VDD
++ VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dac
 
 * comparator input, estimated
 Cxp XP 0 30f

@@ -43,6 +43,7 @@ RUNS = {
 
 DECK = """* dclevels, {name} run: whole converter at 16 MHz from power-up
 .include netlist/sar_adc.spice
+.include netlist/dac.spice
 .include netlist/sar_logic_cosim.spice
 
 * With XSPICE devices in the circuit ngspice tightens trtol from 7 to 1; 2 saves a quarter of

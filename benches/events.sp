@@ -51,11 +51,11 @@ Vin vin_src 0 {vcm-level/2}
 Rip vip_src vip 1k
 Rin vin_src vin 1k
 
-Xsampler vdd vss vb vrefn vip vin vcm xp xn sp sn ua1 ua2 ua3 ua4 ua5 ua6 ua7 ub1 ub2 ub3 ub4 ub5 ub6 ub7
-+ trk flp top ce0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cx1 cx2 cx3 cx4 cx5 cx6 cx7 dac_sampler
-Xladder vdd vss vb vcm vrefp vrefn sp sn ua1 ua2 ua3 ua4 ua5 ua6 ua7 ub1 ub2 ub3 ub4 ub5 ub6 ub7
-+ rst hl1 hl2 hl3 hl4 hl5 hl6 hl7 hl8 chg gpar sh1 sh2 sh3 sh4 sh5 sh6 sh7
-+ xs1 xs2 xs3 xs4 xs5 xs6 xs7 xx1 xx2 xx3 xx4 xx5 xx6 xx7 dac_ladder
+.include netlist/dac.spice
+Xdac vdd vss vb vrefn vip vin vcm xp xn sp sn ua1 ua2 ua3 ua4 ua5 ua6 ua7 ub1 ub2 ub3 ub4 ub5 ub6
++ ub7 trk flp top ce0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cx1 cx2 cx3 cx4 cx5 cx6 cx7 vrefp rst hl1 hl2 hl3
++ hl4 hl5 hl6 hl7 hl8 chg gpar sh1 sh2 sh3 sh4 sh5 sh6 sh7 xs1 xs2 xs3 xs4 xs5 xs6 xs7 xx1 xx2 xx3
++ xx4 xx5 xx6 xx7 dac
 Xpump vdd vss vrefn ph1 ph2 vb boost_pump
 Xphase vdd vss clk ph1 ph2 phase_gen
 Xlogic vdd vss clk ph1 rst_n test dec trk flp top ce0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cx1 cx2 cx3 cx4 cx5 cx6 cx7
@@ -90,7 +90,7 @@ set num_threads=1
 * bootstrapped switch, boosted driver and boost circuit, and the whole pump). A failed listing
 * leaves the count at zero.
 set oxide_count = 0
-shell python3 $ROOT/benches/oxide_devices.py run.sp cells.spice oxide_devices.ngs vb vdd:vss:vcm:vrefp:vrefn xpump xsampler xladder xpump
+shell python3 $ROOT/benches/oxide_devices.py run.sp cells.spice oxide_devices.ngs vb vdd:vss:vcm:vrefp:vrefn xpump xdac xpump
 source oxide_devices.ngs
 if $oxide_count eq 0
   echo "events: no device list for the oxide check"
@@ -100,10 +100,10 @@ save $oxide_nodes
 
 * plates, clocks and comparator nodes; a sourced script drops the saves made before it
 save vdd vss vcm vb vrefn clk ph1 ph2 xp xn vprobe_d#branch probe_g probe_s
-save ua1 ua2 ua3 ua4 ua5 ua6 ua7 xladder.ua8 ub1 ub2 ub3 ub4 ub5 ub6 ub7 xladder.ub8
-save xladder.la1 xladder.la2 xladder.la3 xladder.la4 xladder.la5 xladder.la6 xladder.la7 xladder.la8
-save xladder.lb1 xladder.lb2 xladder.lb3 xladder.lb4 xladder.lb5 xladder.lb6 xladder.lb7 xladder.lb8
-save sp sn xsampler.top_v xsampler.trk_h xsampler.trk_l top rst chg hl1 hl2 hl3 hl4 hl5 hl6 hl7 hl8
+save ua1 ua2 ua3 ua4 ua5 ua6 ua7 xdac.ua8 ub1 ub2 ub3 ub4 ub5 ub6 ub7 xdac.ub8
+save xdac.la1 xdac.la2 xdac.la3 xdac.la4 xdac.la5 xdac.la6 xdac.la7 xdac.la8
+save xdac.lb1 xdac.lb2 xdac.lb3 xdac.lb4 xdac.lb5 xdac.lb6 xdac.lb7 xdac.lb8
+save sp sn xdac.top_v xdac.trk_h xdac.trk_l top rst chg hl1 hl2 hl3 hl4 hl5 hl6 hl7 hl8
 
 * A failed transient leaves no time vector, so finished keeps the value set here.
 let finished = 0
@@ -192,11 +192,11 @@ let t_trk_n = -1
 let t_trk_p = -1
 let above = v(vcm)[length(time) - 1] + vth
 let t_from = t_clk[6]
-meas tran t_top when v(xsampler.top_v)=above fall=1 td=$&t_from
+meas tran t_top when v(xdac.top_v)=above fall=1 td=$&t_from
 let level_n = 0.9*2*half
 let level_p = 0.1*2*half
-meas tran t_trk_n when v(xsampler.trk_h)=level_n fall=1 td=$&t_from
-meas tran t_trk_p when v(xsampler.trk_l)=level_p rise=1 td=$&t_from
+meas tran t_trk_n when v(xdac.trk_h)=level_n fall=1 td=$&t_from
+meas tran t_trk_p when v(xdac.trk_l)=level_p rise=1 td=$&t_from
 if vth le 0 or t_top lt 0 or t_trk_n lt 0 or t_trk_p lt 0
   echo "events: the sampling instant was not found"
   quit 1
@@ -302,9 +302,9 @@ let oxide_all_time_ns = oxide_all_time/1n
 echo "oxide: $oxide_boost_count boost devices, worst $oxide_device at $&oxide_time_ns ns"
 echo "oxide: all $oxide_count devices, worst $oxide_all_device at $&oxide_all_time_ns ns"
 
-set plates = ( ua1 ua2 ua3 ua4 ua5 ua6 ua7 xladder.ua8 ub1 ub2 ub3 ub4 ub5 ub6 ub7 xladder.ub8
-+ xladder.la1 xladder.la2 xladder.la3 xladder.la4 xladder.la5 xladder.la6 xladder.la7 xladder.la8
-+ xladder.lb1 xladder.lb2 xladder.lb3 xladder.lb4 xladder.lb5 xladder.lb6 xladder.lb7 xladder.lb8 sp sn )
+set plates = ( ua1 ua2 ua3 ua4 ua5 ua6 ua7 xdac.ua8 ub1 ub2 ub3 ub4 ub5 ub6 ub7 xdac.ub8
++ xdac.la1 xdac.la2 xdac.la3 xdac.la4 xdac.la5 xdac.la6 xdac.la7 xdac.la8
++ xdac.lb1 xdac.lb2 xdac.lb3 xdac.lb4 xdac.lb5 xdac.lb6 xdac.lb7 xdac.lb8 sp sn )
 let point = vector(length(time))
 
 * Every plate against VCM after each switch event. After a CLK edge the plates are read just

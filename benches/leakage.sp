@@ -26,38 +26,36 @@ Voff OFF 0 0
 Von ON 0 {vdd}
 
 * waiting plates
-Xhs VDD 0 VB VREFN VIP VIN VCM HXP HXN HSP HSN HUA1 HUA2 HUA3 HUA4 HUA5 HUA6 HUA7
-+ HUB1 HUB2 HUB3 HUB4 HUB5 HUB6 HUB7
-+ OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF dac_sampler
-Xhl VDD 0 VB VCM VREFP VREFN HSP HSN HUA1 HUA2 HUA3 HUA4 HUA5 HUA6 HUA7
-+ HUB1 HUB2 HUB3 HUB4 HUB5 HUB6 HUB7
-+ OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
-+ OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF dac_ladder
+.include netlist/dac.spice
+Xhdac VDD 0 VB VREFN VIP VIN VCM HXP HXN HSP HSN HUA1 HUA2 HUA3 HUA4 HUA5 HUA6 HUA7 HUB1 HUB2 HUB3
++ HUB4 HUB5 HUB6 HUB7 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF VREFP
++ OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
++ OFF OFF OFF OFF OFF OFF OFF OFF dac
 Xhpre VDD 0 HXN HXP HPREP HPREN ON preamp
 Chstack_p HXP VCM 4p
 Chstack_n HXN VCM 4p
 
-Vhbp xhs.BP 0 {vcm}
-Vhbn xhs.BN 0 {vcm}
-Vhla1 xhl.LA1 0 {vcm}
-Vhla2 xhl.LA2 0 {vcm}
-Vhla3 xhl.LA3 0 {vcm}
-Vhla4 xhl.LA4 0 {vcm}
-Vhla5 xhl.LA5 0 {vcm}
-Vhla6 xhl.LA6 0 {vcm}
-Vhla7 xhl.LA7 0 {vcm}
-Vhla8 xhl.LA8 0 {vcm}
-Vhlb1 xhl.LB1 0 {vcm}
-Vhlb2 xhl.LB2 0 {vcm}
-Vhlb3 xhl.LB3 0 {vcm}
-Vhlb4 xhl.LB4 0 {vcm}
-Vhlb5 xhl.LB5 0 {vcm}
-Vhlb6 xhl.LB6 0 {vcm}
-Vhlb7 xhl.LB7 0 {vcm}
-Vhlb8 xhl.LB8 0 {vcm}
+Vhbp xhdac.BP 0 {vcm}
+Vhbn xhdac.BN 0 {vcm}
+Vhla1 xhdac.LA1 0 {vcm}
+Vhla2 xhdac.LA2 0 {vcm}
+Vhla3 xhdac.LA3 0 {vcm}
+Vhla4 xhdac.LA4 0 {vcm}
+Vhla5 xhdac.LA5 0 {vcm}
+Vhla6 xhdac.LA6 0 {vcm}
+Vhla7 xhdac.LA7 0 {vcm}
+Vhla8 xhdac.LA8 0 {vcm}
+Vhlb1 xhdac.LB1 0 {vcm}
+Vhlb2 xhdac.LB2 0 {vcm}
+Vhlb3 xhdac.LB3 0 {vcm}
+Vhlb4 xhdac.LB4 0 {vcm}
+Vhlb5 xhdac.LB5 0 {vcm}
+Vhlb6 xhdac.LB6 0 {vcm}
+Vhlb7 xhdac.LB7 0 {vcm}
+Vhlb8 xhdac.LB8 0 {vcm}
 
-Vhuga xhl.UGA 0 {vrefp}
-Vhugb xhl.UGB 0 {vrefn}
+Vhuga xhdac.UGA 0 {vrefp}
+Vhugb xhdac.UGB 0 {vrefn}
 .ic v(HUA1)={vrefp} v(HUB1)={vrefn}
 .ic v(HUA2)={vcm + vfs/2} v(HUB2)={vcm - vfs/2}
 .ic v(HUA3)={vcm + vfs/4} v(HUB3)={vcm - vfs/4}
@@ -65,7 +63,7 @@ Vhugb xhl.UGB 0 {vrefn}
 .ic v(HUA5)={vcm + vfs/16} v(HUB5)={vcm - vfs/16}
 .ic v(HUA6)={vcm + vfs/32} v(HUB6)={vcm - vfs/32}
 .ic v(HUA7)={vcm + vfs/64} v(HUB7)={vcm - vfs/64}
-.ic v(xhl.UA8)={vcm + vfs/128} v(xhl.UB8)={vcm - vfs/128}
+.ic v(xhdac.UA8)={vcm + vfs/128} v(xhdac.UB8)={vcm - vfs/128}
 .ic v(HSP)={vcm - vfs} v(HSN)={vcm + vfs}
 .ic v(HXP)={vcm - 0.3} v(HXN)={vcm + 0.3}
 
@@ -73,21 +71,18 @@ Vhugb xhl.UGB 0 {vrefn}
 * and rises by half its distance to VCM in each step, so the upper plate of capacitor k sits at
 * VCM - vfs/2^k and its lower plate at the node of step k - 1 (XN mirrors it). In the second copy the
 * lower plates float and the rest sits on bench sources, in the third the upper plates.
-Xls VDD 0 VB VREFN VIP VIN VCM LXP LXN LSP LSN LUA1 LUA2 LUA3 LUA4 LUA5 LUA6 LUA7
-+ LUB1 LUB2 LUB3 LUB4 LUB5 LUB6 LUB7
-+ OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF dac_sampler
-Xll VDD 0 VB VCM VREFP VREFN LSP LSN LUA1 LUA2 LUA3 LUA4 LUA5 LUA6 LUA7
-+ LUB1 LUB2 LUB3 LUB4 LUB5 LUB6 LUB7
-+ OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
-+ OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF dac_ladder
+Xldac VDD 0 VB VREFN VIP VIN VCM LXP LXN LSP LSN LUA1 LUA2 LUA3 LUA4 LUA5 LUA6 LUA7 LUB1 LUB2 LUB3
++ LUB4 LUB5 LUB6 LUB7 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF VREFP
++ OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
++ OFF OFF OFF OFF OFF OFF OFF OFF dac
 Xlpre VDD 0 LXN LXP LPREP LPREN ON preamp
 
 Vlxp LXP 0 {vcm}
 Vlxn LXN 0 {vcm}
 Vlsp LSP 0 {vcm - vfs}
 Vlsn LSN 0 {vcm + vfs}
-Vlbp xls.BP 0 {vcm}
-Vlbn xls.BN 0 {vcm}
+Vlbp xldac.BP 0 {vcm}
+Vlbn xldac.BN 0 {vcm}
 Vlua1 LUA1 0 {vcm - vfs/2}
 Vlua2 LUA2 0 {vcm - vfs/4}
 Vlua3 LUA3 0 {vcm - vfs/8}
@@ -102,57 +97,54 @@ Vlub4 LUB4 0 {vcm + vfs/16}
 Vlub5 LUB5 0 {vcm + vfs/32}
 Vlub6 LUB6 0 {vcm + vfs/64}
 Vlub7 LUB7 0 {vcm + vfs/128}
-Vlua8 xll.UA8 0 {vcm}
-Vlub8 xll.UB8 0 {vcm}
-Vlla8 xll.LA8 0 {vcm}
-Vllb8 xll.LB8 0 {vcm}
-Vluga xll.UGA 0 {vrefp}
-Vlugb xll.UGB 0 {vrefn}
+Vlua8 xldac.UA8 0 {vcm}
+Vlub8 xldac.UB8 0 {vcm}
+Vlla8 xldac.LA8 0 {vcm}
+Vllb8 xldac.LB8 0 {vcm}
+Vluga xldac.UGA 0 {vrefp}
+Vlugb xldac.UGB 0 {vrefn}
 
-.ic v(xll.LA1)={vcm - vfs} v(xll.LB1)={vcm + vfs}
-.ic v(xll.LA2)={vcm - vfs/2} v(xll.LB2)={vcm + vfs/2}
-.ic v(xll.LA3)={vcm - vfs/4} v(xll.LB3)={vcm + vfs/4}
-.ic v(xll.LA4)={vcm - vfs/8} v(xll.LB4)={vcm + vfs/8}
-.ic v(xll.LA5)={vcm - vfs/16} v(xll.LB5)={vcm + vfs/16}
-.ic v(xll.LA6)={vcm - vfs/32} v(xll.LB6)={vcm + vfs/32}
-.ic v(xll.LA7)={vcm - vfs/64} v(xll.LB7)={vcm + vfs/64}
+.ic v(xldac.LA1)={vcm - vfs} v(xldac.LB1)={vcm + vfs}
+.ic v(xldac.LA2)={vcm - vfs/2} v(xldac.LB2)={vcm + vfs/2}
+.ic v(xldac.LA3)={vcm - vfs/4} v(xldac.LB3)={vcm + vfs/4}
+.ic v(xldac.LA4)={vcm - vfs/8} v(xldac.LB4)={vcm + vfs/8}
+.ic v(xldac.LA5)={vcm - vfs/16} v(xldac.LB5)={vcm + vfs/16}
+.ic v(xldac.LA6)={vcm - vfs/32} v(xldac.LB6)={vcm + vfs/32}
+.ic v(xldac.LA7)={vcm - vfs/64} v(xldac.LB7)={vcm + vfs/64}
 
 * upper plates of the stack
-Xus VDD 0 VB VREFN VIP VIN VCM UXP UXN USP USN UUA1 UUA2 UUA3 UUA4 UUA5 UUA6 UUA7
-+ UUB1 UUB2 UUB3 UUB4 UUB5 UUB6 UUB7
-+ OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF dac_sampler
-Xul VDD 0 VB VCM VREFP VREFN USP USN UUA1 UUA2 UUA3 UUA4 UUA5 UUA6 UUA7
-+ UUB1 UUB2 UUB3 UUB4 UUB5 UUB6 UUB7
-+ OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
-+ OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF dac_ladder
+Xudac VDD 0 VB VREFN VIP VIN VCM UXP UXN USP USN UUA1 UUA2 UUA3 UUA4 UUA5 UUA6 UUA7 UUB1 UUB2 UUB3
++ UUB4 UUB5 UUB6 UUB7 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF VREFP
++ OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
++ OFF OFF OFF OFF OFF OFF OFF OFF dac
 Xupre VDD 0 UXN UXP UPREP UPREN ON preamp
 
 Vuxp UXP 0 {vcm}
 Vuxn UXN 0 {vcm}
 Vusp USP 0 {vcm - vfs}
 Vusn USN 0 {vcm + vfs}
-Vubp xus.BP 0 {vcm}
-Vubn xus.BN 0 {vcm}
-Vula1 xul.LA1 0 {vcm - vfs}
-Vula2 xul.LA2 0 {vcm - vfs/2}
-Vula3 xul.LA3 0 {vcm - vfs/4}
-Vula4 xul.LA4 0 {vcm - vfs/8}
-Vula5 xul.LA5 0 {vcm - vfs/16}
-Vula6 xul.LA6 0 {vcm - vfs/32}
-Vula7 xul.LA7 0 {vcm - vfs/64}
-Vulb1 xul.LB1 0 {vcm + vfs}
-Vulb2 xul.LB2 0 {vcm + vfs/2}
-Vulb3 xul.LB3 0 {vcm + vfs/4}
-Vulb4 xul.LB4 0 {vcm + vfs/8}
-Vulb5 xul.LB5 0 {vcm + vfs/16}
-Vulb6 xul.LB6 0 {vcm + vfs/32}
-Vulb7 xul.LB7 0 {vcm + vfs/64}
-Vuua8 xul.UA8 0 {vcm}
-Vuub8 xul.UB8 0 {vcm}
-Vula8 xul.LA8 0 {vcm}
-Vulb8 xul.LB8 0 {vcm}
-Vuuga xul.UGA 0 {vrefp}
-Vuugb xul.UGB 0 {vrefn}
+Vubp xudac.BP 0 {vcm}
+Vubn xudac.BN 0 {vcm}
+Vula1 xudac.LA1 0 {vcm - vfs}
+Vula2 xudac.LA2 0 {vcm - vfs/2}
+Vula3 xudac.LA3 0 {vcm - vfs/4}
+Vula4 xudac.LA4 0 {vcm - vfs/8}
+Vula5 xudac.LA5 0 {vcm - vfs/16}
+Vula6 xudac.LA6 0 {vcm - vfs/32}
+Vula7 xudac.LA7 0 {vcm - vfs/64}
+Vulb1 xudac.LB1 0 {vcm + vfs}
+Vulb2 xudac.LB2 0 {vcm + vfs/2}
+Vulb3 xudac.LB3 0 {vcm + vfs/4}
+Vulb4 xudac.LB4 0 {vcm + vfs/8}
+Vulb5 xudac.LB5 0 {vcm + vfs/16}
+Vulb6 xudac.LB6 0 {vcm + vfs/32}
+Vulb7 xudac.LB7 0 {vcm + vfs/64}
+Vuua8 xudac.UA8 0 {vcm}
+Vuub8 xudac.UB8 0 {vcm}
+Vula8 xudac.LA8 0 {vcm}
+Vulb8 xudac.LB8 0 {vcm}
+Vuuga xudac.UGA 0 {vrefp}
+Vuugb xudac.UGB 0 {vrefn}
 
 .ic v(UUA1)={vcm - vfs/2} v(UUB1)={vcm + vfs/2}
 .ic v(UUA2)={vcm - vfs/4} v(UUB2)={vcm + vfs/4}
@@ -166,25 +158,22 @@ Vuugb xul.UGB 0 {vrefn}
 * on. Every capacitor floats in series, so the comparator nodes droop by the leakage of every node
 * below them, each weighted by the capacitors under it. It is an upper bound, since the stack only
 * grows to this depth over the conversion.
-Xss VDD 0 VB VREFN VIP VIN VCM SXP SXN SSP SSN SUA1 SUA2 SUA3 SUA4 SUA5 SUA6 SUA7
-+ SUB1 SUB2 SUB3 SUB4 SUB5 SUB6 SUB7
-+ OFF ON OFF OFF OFF OFF OFF OFF OFF OFF ON OFF OFF OFF OFF OFF OFF OFF dac_sampler
-Xsl VDD 0 VB VCM VREFP VREFN SSP SSN SUA1 SUA2 SUA3 SUA4 SUA5 SUA6 SUA7
-+ SUB1 SUB2 SUB3 SUB4 SUB5 SUB6 SUB7
-+ OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
-+ ON ON ON ON ON ON ON OFF OFF OFF OFF OFF OFF OFF dac_ladder
+Xsdac VDD 0 VB VREFN VIP VIN VCM SXP SXN SSP SSN SUA1 SUA2 SUA3 SUA4 SUA5 SUA6 SUA7 SUB1 SUB2 SUB3
++ SUB4 SUB5 SUB6 SUB7 OFF ON OFF OFF OFF OFF OFF OFF OFF OFF ON OFF OFF OFF OFF OFF OFF OFF VREFP
++ OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF ON ON ON ON ON ON ON OFF
++ OFF OFF OFF OFF OFF OFF dac
 Xspre VDD 0 SXN SXP SPREP SPREN ON preamp
 
-.ic v(SSP)={vcm - vfs} v(xsl.LA1)={vcm - vfs} v(SSN)={vcm + vfs} v(xsl.LB1)={vcm + vfs}
-.ic v(SUA1)={vcm - vfs/2} v(xsl.LA2)={vcm - vfs/2} v(SUB1)={vcm + vfs/2} v(xsl.LB2)={vcm + vfs/2}
-.ic v(SUA2)={vcm - vfs/4} v(xsl.LA3)={vcm - vfs/4} v(SUB2)={vcm + vfs/4} v(xsl.LB3)={vcm + vfs/4}
-.ic v(SUA3)={vcm - vfs/8} v(xsl.LA4)={vcm - vfs/8} v(SUB3)={vcm + vfs/8} v(xsl.LB4)={vcm + vfs/8}
-.ic v(SUA4)={vcm - vfs/16} v(xsl.LA5)={vcm - vfs/16} v(SUB4)={vcm + vfs/16} v(xsl.LB5)={vcm + vfs/16}
-.ic v(SUA5)={vcm - vfs/32} v(xsl.LA6)={vcm - vfs/32} v(SUB5)={vcm + vfs/32} v(xsl.LB6)={vcm + vfs/32}
-.ic v(SUA6)={vcm - vfs/64} v(xsl.LA7)={vcm - vfs/64} v(SUB6)={vcm + vfs/64} v(xsl.LB7)={vcm + vfs/64}
+.ic v(SSP)={vcm - vfs} v(xsdac.LA1)={vcm - vfs} v(SSN)={vcm + vfs} v(xsdac.LB1)={vcm + vfs}
+.ic v(SUA1)={vcm - vfs/2} v(xsdac.LA2)={vcm - vfs/2} v(SUB1)={vcm + vfs/2} v(xsdac.LB2)={vcm + vfs/2}
+.ic v(SUA2)={vcm - vfs/4} v(xsdac.LA3)={vcm - vfs/4} v(SUB2)={vcm + vfs/4} v(xsdac.LB3)={vcm + vfs/4}
+.ic v(SUA3)={vcm - vfs/8} v(xsdac.LA4)={vcm - vfs/8} v(SUB3)={vcm + vfs/8} v(xsdac.LB4)={vcm + vfs/8}
+.ic v(SUA4)={vcm - vfs/16} v(xsdac.LA5)={vcm - vfs/16} v(SUB4)={vcm + vfs/16} v(xsdac.LB5)={vcm + vfs/16}
+.ic v(SUA5)={vcm - vfs/32} v(xsdac.LA6)={vcm - vfs/32} v(SUB5)={vcm + vfs/32} v(xsdac.LB6)={vcm + vfs/32}
+.ic v(SUA6)={vcm - vfs/64} v(xsdac.LA7)={vcm - vfs/64} v(SUB6)={vcm + vfs/64} v(xsdac.LB7)={vcm + vfs/64}
 .ic v(SUA7)={vcm - vfs/128} v(SXP)={vcm - vfs/128} v(SUB7)={vcm + vfs/128} v(SXN)={vcm + vfs/128}
-.ic v(xsl.UA8)={vcm} v(xsl.LA8)={vcm} v(xsl.UB8)={vcm} v(xsl.LB8)={vcm}
-.ic v(xsl.UGA)={vcm + vfs/2} v(xsl.UGB)={vcm - vfs/2}
+.ic v(xsdac.UA8)={vcm} v(xsdac.LA8)={vcm} v(xsdac.UB8)={vcm} v(xsdac.LB8)={vcm}
+.ic v(xsdac.UGA)={vcm + vfs/2} v(xsdac.UGB)={vcm - vfs/2}
 
 * Known droops read the same way: an 8 pF plate with no path, and one on 10 MOhm to VCM from
 * VCM - vfs, which rises by vfs*(1 - exp(-hold/80 us)).
@@ -195,11 +184,11 @@ Rref_leak REF_LEAK VCM 10meg
 
 .control
 set num_threads=1
-save v(HUA1) v(HUA2) v(HUA3) v(HUA4) v(HUA5) v(HUA6) v(HUA7) v(xhl.UA8)
-save v(HUB1) v(HUB2) v(HUB3) v(HUB4) v(HUB5) v(HUB6) v(HUB7) v(xhl.UB8)
+save v(HUA1) v(HUA2) v(HUA3) v(HUA4) v(HUA5) v(HUA6) v(HUA7) v(xhdac.UA8)
+save v(HUB1) v(HUB2) v(HUB3) v(HUB4) v(HUB5) v(HUB6) v(HUB7) v(xhdac.UB8)
 save v(HSP) v(HSN) v(HXP) v(HXN) v(SXP) v(SXN)
-save v(xll.LA1) v(xll.LA2) v(xll.LA3) v(xll.LA4) v(xll.LA5) v(xll.LA6) v(xll.LA7)
-save v(xll.LB1) v(xll.LB2) v(xll.LB3) v(xll.LB4) v(xll.LB5) v(xll.LB6) v(xll.LB7)
+save v(xldac.LA1) v(xldac.LA2) v(xldac.LA3) v(xldac.LA4) v(xldac.LA5) v(xldac.LA6) v(xldac.LA7)
+save v(xldac.LB1) v(xldac.LB2) v(xldac.LB3) v(xldac.LB4) v(xldac.LB5) v(xldac.LB6) v(xldac.LB7)
 save v(UUA1) v(UUA2) v(UUA3) v(UUA4) v(UUA5) v(UUA6) v(UUA7)
 save v(UUB1) v(UUB2) v(UUB3) v(UUB4) v(UUB5) v(UUB6) v(UUB7)
 save v(REF_HOLD) v(REF_LEAK)
@@ -235,13 +224,13 @@ end
 foreach k 1 2 3 4 5 6 7
   let a_waiting$k = v(HUA$k)
   let b_waiting$k = v(HUB$k)
-  let a_lower$k = v(xll.LA$k)
-  let b_lower$k = v(xll.LB$k)
+  let a_lower$k = v(xldac.LA$k)
+  let b_lower$k = v(xldac.LB$k)
   let a_upper$k = v(UUA$k)
   let b_upper$k = v(UUB$k)
 end
-let a_waiting8 = v(xhl.UA8)
-let b_waiting8 = v(xhl.UB8)
+let a_waiting8 = v(xhdac.UA8)
+let b_waiting8 = v(xhdac.UB8)
 let a_top = v(HSP)
 let b_top = v(HSN)
 let a_comparator = v(HXP)

@@ -39,8 +39,10 @@ Rub ub vcm 1k
 Cua ua 0 100f
 Cub ub 0 100f
 
-Xsampler vdd 0 vb vrefn vip vin vcm xp xn sp sn ua ua ua ua ua ua ua ub ub ub ub ub ub ub
-+ trk flp top ce0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dac_sampler
+.include netlist/dac.spice
+Xdac vdd 0 vb vrefn vip vin vcm xp xn sp sn ua ua ua ua ua ua ua ub ub ub ub ub ub ub trk flp top
++ ce0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vrefn vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 dac
 Xpump vdd 0 vrefn ph1 ph2 vb boost_pump
 Xpreamp vdd 0 xn xp prep pren vdd preamp
 Xlatch vdd 0 prep pren latp latn ph2 strongarm

@@ -166,7 +166,8 @@ def boost_domain(devices, capacitors, rail, supplies):
 
 
 def devices_under(deck_text, cells_text, instance_names, rail="vb", supplies=(), boost_blocks=()):
-    subckts = read_subckts(cells_text)
+    # a level above the listed cells, such as the dac, comes with the deck's own text
+    subckts = {**read_subckts(deck_text), **read_subckts(cells_text)}
     instances = top_instances(deck_text)
     devices, capacitors = [], []
     whole = set()

@@ -37,55 +37,55 @@ Rsh1 sh1_src SH1 1k
 Rsh4 sh4_src SH4 1k
 Rsh7 sh7_src SH7 1k
 
-Xsampler VDD 0 VB VREFN VIP VIN VCM XP XN SP SN UA1 UA2 UA3 UA4 UA5 UA6 UA7 UB1 UB2 UB3 UB4 UB5 UB6 UB7
-+ OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF dac_sampler
-Xladder VDD 0 VB VCM VREFP VREFN SP SN UA1 UA2 UA3 UA4 UA5 UA6 UA7 UB1 UB2 UB3 UB4 UB5 UB6 UB7
-+ OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF SH1 OFF OFF SH4 OFF OFF SH7
-+ OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF dac_ladder
+.include netlist/dac.spice
+Xdac VDD 0 VB VREFN VIP VIN VCM XP XN SP SN UA1 UA2 UA3 UA4 UA5 UA6 UA7 UB1 UB2 UB3 UB4 UB5 UB6 UB7
++ OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF VREFP OFF OFF OFF OFF OFF
++ OFF OFF OFF OFF OFF OFF SH1 OFF OFF SH4 OFF OFF SH7 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
++ OFF OFF OFF dac
 
 * windows: 0-5 capacitors 1, 4, 8 (A, B), 6-11 their share partners 2, 5, 7, 12-13 sampling
 * capacitors, 14-21 upper plates alone, 22-30 the shares 1-2, 4-5 and 7-8 with their switch on
 * (22, 25 and 28 leave the switch time to close)
 Xd_ua1 UA1 plate_drive ja=0 jb=14 jc=23
-Xd_la1 xladder.LA1 plate_drive ja=0 jc=23
+Xd_la1 xdac.LA1 plate_drive ja=0 jc=23
 Xd_ub1 UB1 plate_drive ja=1 jb=15 jc=24
-Xd_lb1 xladder.LB1 plate_drive ja=1 jc=24
+Xd_lb1 xdac.LB1 plate_drive ja=1 jc=24
 Xd_ua4 UA4 plate_drive ja=2 jb=16 jc=26
-Xd_la4 xladder.LA4 plate_drive ja=2 jc=26
+Xd_la4 xdac.LA4 plate_drive ja=2 jc=26
 Xd_ub4 UB4 plate_drive ja=3 jb=17 jc=27
-Xd_lb4 xladder.LB4 plate_drive ja=3 jc=27
-Xd_ua8 xladder.UA8 plate_drive ja=4 jb=18 jc=29
-Xd_la8 xladder.LA8 plate_drive ja=4 jc=29
-Xd_ub8 xladder.UB8 plate_drive ja=5 jb=19 jc=30
-Xd_lb8 xladder.LB8 plate_drive ja=5 jc=30
+Xd_lb4 xdac.LB4 plate_drive ja=3 jc=27
+Xd_ua8 xdac.UA8 plate_drive ja=4 jb=18 jc=29
+Xd_la8 xdac.LA8 plate_drive ja=4 jc=29
+Xd_ub8 xdac.UB8 plate_drive ja=5 jb=19 jc=30
+Xd_lb8 xdac.LB8 plate_drive ja=5 jc=30
 Xd_ua2 UA2 plate_drive ja=6 jc=23
-Xd_la2 xladder.LA2 plate_drive ja=6 jc=23
+Xd_la2 xdac.LA2 plate_drive ja=6 jc=23
 Xd_ub2 UB2 plate_drive ja=7 jc=24
-Xd_lb2 xladder.LB2 plate_drive ja=7 jc=24
+Xd_lb2 xdac.LB2 plate_drive ja=7 jc=24
 Xd_ua5 UA5 plate_drive ja=8 jc=26
-Xd_la5 xladder.LA5 plate_drive ja=8 jc=26
+Xd_la5 xdac.LA5 plate_drive ja=8 jc=26
 Xd_ub5 UB5 plate_drive ja=9 jc=27
-Xd_lb5 xladder.LB5 plate_drive ja=9 jc=27
+Xd_lb5 xdac.LB5 plate_drive ja=9 jc=27
 Xd_ua7 UA7 plate_drive ja=10 jc=29
-Xd_la7 xladder.LA7 plate_drive ja=10 jc=29
+Xd_la7 xdac.LA7 plate_drive ja=10 jc=29
 Xd_ub7 UB7 plate_drive ja=11 jc=30
-Xd_lb7 xladder.LB7 plate_drive ja=11 jc=30
+Xd_lb7 xdac.LB7 plate_drive ja=11 jc=30
 Xd_sp SP plate_drive ja=12 jb=20
-Xd_bp xsampler.BP plate_drive ja=12
+Xd_bp xdac.BP plate_drive ja=12
 Xd_sn SN plate_drive ja=13 jb=21
-Xd_bn xsampler.BN plate_drive ja=13
+Xd_bn xdac.BN plate_drive ja=13
 
 * plates that are not stepped
 Xd_ua3 UA3 plate_drive
-Xd_la3 xladder.LA3 plate_drive
+Xd_la3 xdac.LA3 plate_drive
 Xd_ub3 UB3 plate_drive
-Xd_lb3 xladder.LB3 plate_drive
+Xd_lb3 xdac.LB3 plate_drive
 Xd_ua6 UA6 plate_drive
-Xd_la6 xladder.LA6 plate_drive
+Xd_la6 xdac.LA6 plate_drive
 Xd_ub6 UB6 plate_drive
-Xd_lb6 xladder.LB6 plate_drive
-Xd_uga xladder.UGA plate_drive
-Xd_ugb xladder.UGB plate_drive
+Xd_lb6 xdac.LB6 plate_drive
+Xd_uga xdac.UGA plate_drive
+Xd_ugb xdac.UGB plate_drive
 
 * a known capacitor read the same way, stepped with capacitor A1
 Xd_ref REF plate_drive ja=0
@@ -151,7 +151,7 @@ end
 * element that is not there leaves its value at -1 and fails the bench.
 foreach side a1 b1 a2 b2 a4 b4 a5 b5 a7 b7 a8 b8
   let metal_{$side} = -1
-  let metal_{$side} = @c.xladder.cm_l{$side}[capacitance]
+  let metal_{$side} = @c.xdac.xarray.cm_l{$side}[capacitance]
   let value = metal_{$side}
   if value le 0
     echo "plates: no Metal5 estimate on the lower plate of $side"

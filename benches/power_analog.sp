@@ -4,6 +4,7 @@
 * the CPU time and moved the figures of the events bench by under 1 %.
 .option xtrtol=2
 .include netlist/sar_adc.spice
+.include netlist/dac.spice
 .include netlist/sar_logic_cosim.spice
 
 * supplies and bench references

@@ -81,29 +81,30 @@ RHL7 hl7_s HL7 1k
 RHL8 hl8_s HL8 1k
 Vidle IDLE 0 0
 
-Xladder VDD 0 VB VCM VREFP VREFN SP SN UA1 UA2 UA3 UA4 UA5 UA6 UA7 UB1 UB2 UB3 UB4 UB5 UB6 UB7
-+ RST HL1 HL2 HL3 HL4 HL5 HL6 HL7 HL8 CHG GPAR SH1 SH2 SH3 SH4 SH5 SH6 SH7
-+ IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE dac_ladder
+.include netlist/dac.spice
+Xdac VDD 0 VB VREFN VCM VCM VCM VCM VCM SP SN UA1 UA2 UA3 UA4 UA5 UA6 UA7 UB1 UB2 UB3 UB4 UB5 UB6
++ UB7 0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VREFP RST HL1 HL2 HL3 HL4 HL5 HL6 HL7 HL8 CHG GPAR SH1
++ SH2 SH3 SH4 SH5 SH6 SH7 IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE dac
 
 * end of a conversion: capacitor k holds its step, 0.2 V over 2^(k-1), and the eighth the same as the
 * seventh, with the plates pushed to the edge of the node range
-.ic v(UA1)=1.0 v(xladder.LA1)=0.8 v(UB1)=0.2 v(xladder.LB1)=0.4
-.ic v(UA2)=1.0 v(xladder.LA2)=0.9 v(UB2)=0.2 v(xladder.LB2)=0.3
-.ic v(UA3)=1.0 v(xladder.LA3)=0.95 v(UB3)=0.2 v(xladder.LB3)=0.25
-.ic v(UA4)=1.0 v(xladder.LA4)=0.975 v(UB4)=0.2 v(xladder.LB4)=0.225
-.ic v(UA5)=1.0 v(xladder.LA5)=0.9875 v(UB5)=0.2 v(xladder.LB5)=0.2125
-.ic v(UA6)=1.0 v(xladder.LA6)=0.99375 v(UB6)=0.2 v(xladder.LB6)=0.20625
-.ic v(UA7)=1.0 v(xladder.LA7)=0.996875 v(UB7)=0.2 v(xladder.LB7)=0.203125
-.ic v(xladder.UA8)=1.0 v(xladder.LA8)=0.996875 v(xladder.UB8)=0.2 v(xladder.LB8)=0.203125
-.ic v(xladder.UGA)=0.8 v(xladder.UGB)=0.4
+.ic v(UA1)=1.0 v(xdac.LA1)=0.8 v(UB1)=0.2 v(xdac.LB1)=0.4
+.ic v(UA2)=1.0 v(xdac.LA2)=0.9 v(UB2)=0.2 v(xdac.LB2)=0.3
+.ic v(UA3)=1.0 v(xdac.LA3)=0.95 v(UB3)=0.2 v(xdac.LB3)=0.25
+.ic v(UA4)=1.0 v(xdac.LA4)=0.975 v(UB4)=0.2 v(xdac.LB4)=0.225
+.ic v(UA5)=1.0 v(xdac.LA5)=0.9875 v(UB5)=0.2 v(xdac.LB5)=0.2125
+.ic v(UA6)=1.0 v(xdac.LA6)=0.99375 v(UB6)=0.2 v(xdac.LB6)=0.20625
+.ic v(UA7)=1.0 v(xdac.LA7)=0.996875 v(UB7)=0.2 v(xdac.LB7)=0.203125
+.ic v(xdac.UA8)=1.0 v(xdac.LA8)=0.996875 v(xdac.UB8)=0.2 v(xdac.LB8)=0.203125
+.ic v(xdac.UGA)=0.8 v(xdac.UGB)=0.4
 
 .control
 set num_threads=1
 save v(UA1) v(UA2) v(UA3) v(UA4) v(UA5) v(UA6) v(UA7) v(UB1) v(UB2) v(UB3) v(UB4) v(UB5) v(UB6) v(UB7)
-save v(xladder.UA8) v(xladder.UB8)
-save v(xladder.LA1) v(xladder.LA2) v(xladder.LA3) v(xladder.LA4) v(xladder.LA5) v(xladder.LA6) v(xladder.LA7) v(xladder.LA8)
+save v(xdac.UA8) v(xdac.UB8)
+save v(xdac.LA1) v(xdac.LA2) v(xdac.LA3) v(xdac.LA4) v(xdac.LA5) v(xdac.LA6) v(xdac.LA7) v(xdac.LA8)
 save v(vb)
-save v(xladder.LB1) v(xladder.LB2) v(xladder.LB3) v(xladder.LB4) v(xladder.LB5) v(xladder.LB6) v(xladder.LB7) v(xladder.LB8)
+save v(xdac.LB1) v(xdac.LB2) v(xdac.LB3) v(xdac.LB4) v(xdac.LB5) v(xdac.LB6) v(xdac.LB7) v(xdac.LB8)
 tran 50p 1450n 0 0.5n
 
 * the stop time, read on the raw points before linearize
@@ -114,22 +115,22 @@ if stop_time lt 1449n
 end
 
 * capacitor voltages, A from VREFP and B from VREFN (B negative)
-let a1 = v(UA1) - v(xladder.LA1)
-let a2 = v(UA2) - v(xladder.LA2)
-let a3 = v(UA3) - v(xladder.LA3)
-let a4 = v(UA4) - v(xladder.LA4)
-let a5 = v(UA5) - v(xladder.LA5)
-let a6 = v(UA6) - v(xladder.LA6)
-let a7 = v(UA7) - v(xladder.LA7)
-let a8 = v(xladder.UA8) - v(xladder.LA8)
-let b1 = v(UB1) - v(xladder.LB1)
-let b2 = v(UB2) - v(xladder.LB2)
-let b3 = v(UB3) - v(xladder.LB3)
-let b4 = v(UB4) - v(xladder.LB4)
-let b5 = v(UB5) - v(xladder.LB5)
-let b6 = v(UB6) - v(xladder.LB6)
-let b7 = v(UB7) - v(xladder.LB7)
-let b8 = v(xladder.UB8) - v(xladder.LB8)
+let a1 = v(UA1) - v(xdac.LA1)
+let a2 = v(UA2) - v(xdac.LA2)
+let a3 = v(UA3) - v(xdac.LA3)
+let a4 = v(UA4) - v(xdac.LA4)
+let a5 = v(UA5) - v(xdac.LA5)
+let a6 = v(UA6) - v(xdac.LA6)
+let a7 = v(UA7) - v(xdac.LA7)
+let a8 = v(xdac.UA8) - v(xdac.LA8)
+let b1 = v(UB1) - v(xdac.LB1)
+let b2 = v(UB2) - v(xdac.LB2)
+let b3 = v(UB3) - v(xdac.LB3)
+let b4 = v(UB4) - v(xdac.LB4)
+let b5 = v(UB5) - v(xdac.LB5)
+let b6 = v(UB6) - v(xdac.LB6)
+let b7 = v(UB7) - v(xdac.LB7)
+let b8 = v(xdac.UB8) - v(xdac.LB8)
 
 * plates against VCM
 let pa2 = v(UA2) - @vcm[dc]
@@ -138,18 +139,18 @@ let pa4 = v(UA4) - @vcm[dc]
 let pa5 = v(UA5) - @vcm[dc]
 let pa6 = v(UA6) - @vcm[dc]
 let pa7 = v(UA7) - @vcm[dc]
-let pa8 = v(xladder.UA8) - @vcm[dc]
+let pa8 = v(xdac.UA8) - @vcm[dc]
 let pb2 = v(UB2) - @vcm[dc]
 let pb3 = v(UB3) - @vcm[dc]
 let pb4 = v(UB4) - @vcm[dc]
 let pb5 = v(UB5) - @vcm[dc]
 let pb6 = v(UB6) - @vcm[dc]
 let pb7 = v(UB7) - @vcm[dc]
-let pb8 = v(xladder.UB8) - @vcm[dc]
-let qa1 = v(xladder.LA1) - @vcm[dc]
-let qa8 = v(xladder.LA8) - @vcm[dc]
-let qb1 = v(xladder.LB1) - @vcm[dc]
-let qb8 = v(xladder.LB8) - @vcm[dc]
+let pb8 = v(xdac.UB8) - @vcm[dc]
+let qa1 = v(xdac.LA1) - @vcm[dc]
+let qa8 = v(xdac.LA8) - @vcm[dc]
+let qb1 = v(xdac.LB1) - @vcm[dc]
+let qb8 = v(xdac.LB8) - @vcm[dc]
 let vbrail = v(vb)
 
 * resample on a 50 ps grid so that a time is an index

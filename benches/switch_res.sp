@@ -76,11 +76,11 @@ Rxx1 xx1_s XX1 1k
 Rchg chg_s CHG 1k
 Vidle IDLE 0 0
 
-Xsampler VDD 0 VB VREFN VIP VIN VCM XP XN SP SN UA1 UA2 UA3 UA4 UA5 UA6 UA7 UB1 UB2 UB3 UB4 UB5 UB6 UB7
-+ TRK FLP TOP CE0 CS1 IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE dac_sampler
-Xladder VDD 0 VB VCM VREFP VREFN SP SN UA1 UA2 UA3 UA4 UA5 UA6 UA7 UB1 UB2 UB3 UB4 UB5 UB6 UB7
-+ RST IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE CHG IDLE SH1 IDLE IDLE IDLE IDLE IDLE IDLE
-+ XS1 IDLE IDLE IDLE IDLE IDLE IDLE XX1 IDLE IDLE IDLE IDLE IDLE IDLE dac_ladder
+.include netlist/dac.spice
+Xdac VDD 0 VB VREFN VIP VIN VCM XP XN SP SN UA1 UA2 UA3 UA4 UA5 UA6 UA7 UB1 UB2 UB3 UB4 UB5 UB6 UB7
++ TRK FLP TOP CE0 CS1 IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE VREFP RST
++ IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE CHG IDLE SH1 IDLE IDLE IDLE IDLE IDLE IDLE XS1 IDLE IDLE
++ IDLE IDLE IDLE IDLE XX1 IDLE IDLE IDLE IDLE IDLE IDLE dac
 
 .control
 set num_threads=1

@@ -433,3 +433,135 @@ rail is still 50 mV short of VDD + VREFN, so HL1 did not pull the plate to VCM w
 cycle and capacitor 1 took too little charge. HL1 is back at 6/0.5 um. Its leakage at fast_hot is
 now cut by the VSS off level alone (``leak_droop_lsb`` 0.197 against 0.189 LSB with the short
 channel).
+
+Where the converter's time steps go
+-----------------------------------
+
+We profiled one ``dclevels`` run on its own: the levels run of codes 40 and 72 at tt, 2.12 us of
+converter time from a short reset, typed out by ``benches/dclevels.py`` at commit e432f35 with the
+built sequencer and run on one thread (reltol 1e-4, gear, ``xtrtol=2``). The figures are ngspice's
+own accounting (``.options acct`` and ``rusage all``). ngspice-45 has no ``stats`` command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - Whole run
+     - Per simulated us
+   * - CPU time
+     - 631 s
+     - 297 s
+   * - accepted time points
+     - 23,864
+     - 11,240
+   * - rejected time points
+     - 10,880
+     - 5,130
+   * - Newton iterations
+     - 119,759
+     - 56,420
+   * - device evaluations (910 MOS per iteration)
+     - 109 M
+     - 51 M
+
+Loading the devices takes 89 % of the time, factoring 6 %, solving 2 % and the truncation-error
+check 2 %. An accepted point costs five Newton iterations, and 31 % of the points tried are
+rejected. The cost is the number of steps, so we looked at where the accepted points lie within
+the 62.5 ns clock period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Window
+     - Accepted points
+     - Median step
+   * - 0 to 8 ns after CLK rises
+     - 48.6 %
+     - 6 to 22 ps
+   * - 0 to 8 ns after CLK falls
+     - 44.6 %
+     - 6 to 14 ps
+   * - rest of the period
+     - 6.7 %
+     - 0.16 to 2 ns
+
+So nearly all the time goes into the 8 ns after each clock edge, where the phase generator, the
+sequencer's outputs, the drivers and the DAC switches move, and where 71 % of all steps are shorter
+than 20 ps. Every clock cycle takes 640 to 760 points, whether the converter is in reset, tracking
+or converting, so the cost follows the number of cycles simulated and not what the converter does
+in them.
+
+reltol 1e-3 on the same run takes 5,340 accepted points per microsecond instead of 11,240, but it
+stopped on "timestep too small" (cause unrecorded) at 606.1 ns, 2.4 ns after CLK fell in cycle 6,
+the first strobe. The steps just before had grown to 0.40 to 0.47 ns, and the only nodes moving
+were the delay nodes of the phase generator on their way to take PH1 down. So the loose tolerance
+let the step grow across the quiet part of the period and the next edge then failed to converge.
+With the step capped at 0.2 ns (``tran 0.2n ... 0.2n``) the same run at reltol 1e-3 finished in
+346 s instead of 631 s (1.83 times faster), read the same codes, and every comparator-node voltage
+before a strobe stayed within 0.028 LSB of the run at 1e-4 (an LSB at the comparator nodes is
+the sum of the steps over 128, 5.9 mV here).
+
+Three drawn leaves under one DAC level
+--------------------------------------
+
+The DAC is now typed out by ``scripts/gen_dac.py`` as three leaf cells under one ``dac`` level,
+so that the array and its switches can be drawn and matched on their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Cell
+     - Contents
+   * - ``dac_array``
+     - the 72 capacitor units of both polarities (C_S and the eight reference capacitors), 38
+       dummy units with both plates on VSS, the C_X trim and gain-setting capacitors, and the
+       estimated plate loads
+   * - ``dac_switches``
+     - every MOS with a terminal on a plate or a comparator node
+   * - ``dac_drivers``
+     - logic drivers, level shifters, bootstrap circuits and their boost capacitors
+   * - ``dac``
+     - the three leaves, with the ports of the old ``dac_sampler`` and ``dac_ladder`` together
+
+The circuit functions still build the sampler and the ladder, and the script sorts their devices
+afterwards. A plate is a terminal of a unit capacitor (a ``cap_cmim`` of the unit size) or a
+comparator node. A MIM that touches a plate or a rail belongs to the array, and so does a plain
+capacitor on a plate. A MOS with any terminal on a plate goes to the switches, and everything else
+to the drivers. A device added later therefore lands in its leaf without a rule of its own. Note
+that the start device of each share bootstrap (``_F``) has its source on a plate, so it sits in the
+switch leaf while its partner ``_E`` sits with the drivers.
+
+Because the array holds the capacitors of both the sampler and the ladder, the two old cells could
+not stay as parents, since each would have needed the whole array. One ``dac`` level with the ports
+of both lets a bench swap its two instances for one and keeps every port net where it was. Sign-off
+lists the three leaves as cells, and the decks include ``netlist/dac.spice`` (the converter decks
+also ``netlist/sar_adc.spice`` above it). The 38 dummies are one ring around the units drawn as
+9 x 8, a count to revisit when the array is drawn.
+
+``scripts/check_split.py`` flattens the converter from ``netlist/sar_adc.spice`` before and after and
+pairs the devices by name with the DAC levels dropped from their paths. All 1332 devices kept their
+model and sizes on the same nets, and the 38 dummy units are the only new devices. The ``plates``
+and ``bank`` benches at tt printed the same figures before and after (``cx`` holds no DAC cell), and
+the ``dclevels`` levels run at tt read the same codes (40 and 73) with every comparator-node
+voltage before a strobe within 0.0002 LSB. The mismatch draw of each device follows the order of
+the devices in the netlist, which the split changed, so the offset samples are drawn afresh and
+will move.
+
+A bench that used the sampler alone now carries the ladder as well. The offset bench's run at tt
+(one nominal sample, ``signoff sim signoff/adc.toml offset --corner tt --samples 0``) went from
+47 s to 148 s of CPU, because it holds 910 MOS devices instead of 316, for the same threshold
+(-0.039 mV). Tying the idle controls does not change that, since ngspice evaluates every device
+at every iteration whether it moves or not (``bypass=1`` gave 154 s).
+
+Offset bench lost its operating point after the split
+-----------------------------------------------------
+
+With the whole DAC in the offset bench and every ladder control tied low, each bisection trial
+ran dynamic gmin, true gmin and source stepping and failed all three before its transient, and the
+run was stopped at 175 s of CPU, well past the 47 s it took before. With the hold and reset
+switches open, the ladder's lower plates and its eighth upper plates had no DC path at all. A bench that uses the sampler alone now ties RST and HL1 to HL8 to
+VDD, which holds those plates on VCM as they are at the first decision, and a bench that uses the
+ladder alone ties FLP high for the same reason on the sampler's bottom plates.

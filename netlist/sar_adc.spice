@@ -1,12 +1,11 @@
 * sar_adc: series-capacitor SAR ADC top level
 .subckt sar_adc VDD VSS VIP VIN VCM VREFP VREFN CLK RST_N TEST D0 D1 D2 D3 D4 D5 D6 D7 EOC
 
-* capacitor array
-Xsampler VDD VSS VB VREFN VIP VIN VCM XP XN SP SN UA1 UA2 UA3 UA4 UA5 UA6 UA7 UB1 UB2 UB3 UB4 UB5 UB6 UB7
-+ TRK FLP TOP CE0 CS1 CS2 CS3 CS4 CS5 CS6 CS7 CX1 CX2 CX3 CX4 CX5 CX6 CX7 dac_sampler
-Xladder VDD VSS VB VCM VREFP VREFN SP SN UA1 UA2 UA3 UA4 UA5 UA6 UA7 UB1 UB2 UB3 UB4 UB5 UB6 UB7
+* capacitor array, switches and drivers
+Xdac VDD VSS VB VREFN VIP VIN VCM XP XN SP SN UA1 UA2 UA3 UA4 UA5 UA6 UA7 UB1 UB2 UB3 UB4 UB5 UB6 UB7
++ TRK FLP TOP CE0 CS1 CS2 CS3 CS4 CS5 CS6 CS7 CX1 CX2 CX3 CX4 CX5 CX6 CX7 VREFP
 + RST HL1 HL2 HL3 HL4 HL5 HL6 HL7 HL8 CHG GPAR SH1 SH2 SH3 SH4 SH5 SH6 SH7
-+ XS1 XS2 XS3 XS4 XS5 XS6 XS7 XX1 XX2 XX3 XX4 XX5 XX6 XX7 dac_ladder
++ XS1 XS2 XS3 XS4 XS5 XS6 XS7 XX1 XX2 XX3 XX4 XX5 XX6 XX7 dac
 
 * gate rail of the bootstrapped switches
 Xpump VDD VSS VREFN PH1 PH2 VB boost_pump

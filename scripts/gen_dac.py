@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Write netlist/dac_sampler.spice and netlist/dac_ladder.spice, the two leaf cells of the series-capacitor DAC."""
+"""Type out the series-capacitor DAC as three leaf cells under one dac level in netlist/."""
 
+import re
+import sys
 from pathlib import Path
 
 NETLIST = Path(__file__).resolve().parent.parent / "netlist"
@@ -495,8 +497,251 @@ def build_sampler():
     return header("dac_sampler", ports, extra) + net.lines + [".ends dac_sampler"], net.devices
 
 
-if __name__ == "__main__":
-    for name, build in (("dac_sampler", build_sampler), ("dac_ladder", build_ladder)):
-        lines, devices = build()
+# Leaves of the drawn core
+
+ARRAY = "dac_array"
+SWITCHES = "dac_switches"
+DRIVERS = "dac_drivers"
+LEAVES = (ARRAY, SWITCHES, DRIVERS)
+INSTANCES = {ARRAY: "Xarray", SWITCHES: "Xswitches", DRIVERS: "Xdrivers"}
+
+RAILS = ("VDD", "VSS", "VB", "VCM", "VREFP", "VREFN")
+COMPARATOR_NODES = ("XP", "XN")
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+# One ring of units around the 72 units, drawn as 9 x 8, is 38 dummies. Both plates sit on VSS,
+# so they carry no charge and load nothing.
+DUMMY_ROWS = 9
+DUMMY_COLUMNS = 8
+DUMMY_UNITS = 2 * (DUMMY_ROWS + DUMMY_COLUMNS) + 4
+
+
+def tokens(line):
+    """Words of an element line; a brace expression is one word even with spaces in it."""
+    words, depth, word = [], 0, ""
+    for char in line:
+        if char.isspace() and depth == 0:
+            if word:
+                words.append(word)
+            word = ""
+            continue
+        depth += (char == "{") - (char == "}")
+        word += char
+    if word:
+        words.append(word)
+    return words
+
+
+class Element:
+    def __init__(self, line):
+        words = tokens(line)
+        self.line = line
+        self.name = words[0]
+        self.params = [word for word in words[1:] if "=" in word]
+        rest = [word for word in words[1:] if "=" not in word]
+        kind = self.name[0].upper()
+        if kind == "X":
+            self.model, self.nodes = rest[-1], rest[:-1]
+        elif kind in "CR":
+            self.model, self.nodes = kind, rest[:2]
+            self.params = rest[2:] + self.params
+        else:
+            raise ValueError(f"unexpected element {self.name}")
+
+    def is_mos(self):
+        return self.model in MOS_MODELS
+
+    def is_mim(self):
+        return self.model == "cap_cmim"
+
+    def is_unit(self):
+        return self.is_mim() and sorted(self.params) == [f"l={fmt(UNIT_W)}", f"w={fmt(UNIT_W)}"]
+
+
+class Cell:
+    """A typed subcircuit read back from its lines: ports, the header's parameter lines, the body."""
+
+    def __init__(self, lines):
+        self.ports, self.params, self.body = [], [], []
+        self.name = None
+        part = None
+        for line in lines:
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                self.name, self.ports, part = words[1], words[2:], "ports"
+            elif part == "ports" and words and words[0] == "+":
+                self.ports += words[1:]
+            elif words and words[0].lower() == ".ends":
+                break
+            elif part in ("ports", "params"):
+                part = "params" if words else "body"
+                if words:
+                    self.params.append(line)
+            elif part == "body":
+                self.body.append(line)
+
+    def elements(self):
+        return [Element(line) for line in self.body if line.strip() and line.lstrip()[0] not in "*+."]
+
+
+def merge(cells):
+    """One body and port list from cells that share their port nets, so that ports meet by name."""
+    ports, params, body = [], [], []
+    inner, names = {}, {}
+    for cell in cells:
+        ports += [port for port in cell.ports if port not in ports]
+    for cell in cells:
+        params += [line for line in cell.params if line not in params]
+        for element in cell.elements():
+            if element.name in names:
+                raise ValueError(f"{element.name} is in {names[element.name]} and {cell.name}")
+            names[element.name] = cell.name
+            for node in element.nodes:
+                if node in cell.ports:
+                    continue
+                if node in ports or inner.setdefault(node, cell.name) != cell.name:
+                    raise ValueError(f"inner net {node} of {cell.name} is also used elsewhere")
+        body += cell.body + [""]
+    return ports, params, body
+
+
+def classify(elements):
+    """{element name: leaf} and the plate nets.
+
+    A plate is a terminal of a capacitor unit or a comparator node. The array takes the units, every
+    MIM on a plate or a rail (trim and gain capacitors) and the plate loads, the switches take
+    every MOS with a terminal on a plate, and the drivers take the rest, boost capacitors included.
+    """
+    plates = set(COMPARATOR_NODES)
+    array = set()
+    for element in elements:
+        if element.is_unit():
+            array.add(element.name)
+            plates.update(node for node in element.nodes if node not in RAILS)
+    grown = True
+    while grown:
+        grown = False
+        for element in elements:
+            if element.is_mim() and element.name not in array:
+                if any(node in plates or node in RAILS for node in element.nodes):
+                    array.add(element.name)
+                    plates.update(node for node in element.nodes if node not in RAILS)
+                    grown = True
+
+    leaves = {}
+    for element in elements:
+        on_plate = any(node in plates for node in element.nodes)
+        if element.name in array or (element.model == "C" and on_plate):
+            leaves[element.name] = ARRAY
+        elif element.is_mos() and on_plate:
+            leaves[element.name] = SWITCHES
+        else:
+            leaves[element.name] = DRIVERS
+    return leaves, plates
+
+
+def dummy_lines():
+    lines = [f"* dummy ring, {DUMMY_UNITS} units with both plates on VSS"]
+    for unit in range(1, DUMMY_UNITS + 1):
+        lines.append(f"XCD{unit} VSS VSS cap_cmim w={fmt(UNIT_W)} l={fmt(UNIT_W)}")
+    return lines
+
+
+def split(cells):
+    """Lines of the three leaves and of the dac level above them."""
+    ports, params, body = merge(cells)
+    elements = {}
+    for line in body:
+        if line.strip() and line.lstrip()[0] not in "*+.":
+            element = Element(line)
+            elements[element.name] = element
+    leaves, _ = classify(list(elements.values()))
+
+    # group comments go with the first element of the group in each leaf
+    bodies = {leaf: [] for leaf in LEAVES}
+    comments, told = [], set()
+    for line in body:
+        if not line.strip():
+            for leaf in LEAVES:
+                if bodies[leaf] and bodies[leaf][-1]:
+                    bodies[leaf].append("")
+            comments, told = [], set()
+        elif line.lstrip().startswith("*"):
+            if told:
+                comments, told = [], set()
+            comments.append(line)
+        else:
+            leaf = leaves[Element(line).name]
+            if leaf not in told:
+                bodies[leaf] += comments
+                told.add(leaf)
+            bodies[leaf].append(line)
+    bodies[ARRAY] += dummy_lines() + [""]
+
+    # leaf ports: the dac's own, then shared inner nets in order of appearance
+    used = {leaf: [] for leaf in LEAVES}
+    for element in elements.values():
+        for node in element.nodes:
+            if node not in used[leaves[element.name]]:
+                used[leaves[element.name]].append(node)
+    shared = []
+    for leaf in LEAVES:
+        for node in used[leaf]:
+            if node in ports or node in shared:
+                continue
+            if any(node in used[other] for other in LEAVES if other != leaf):
+                shared.append(node)
+    leaf_ports = {leaf: [net for net in ports + shared if net in used[leaf]] for leaf in LEAVES}
+
+    texts = {}
+    for leaf in LEAVES:
+        used = "\n".join(bodies[leaf])
+        texts[leaf] = header(leaf, leaf_ports[leaf], leaf_params(params, used) + [""]) \
+            + bodies[leaf] + [f".ends {leaf}"]
+
+    dac = header("dac", ports, [""])
+    for leaf in LEAVES:
+        dac += wrap(f"{INSTANCES[leaf]} " + " ".join(leaf_ports[leaf]) + f" {leaf}")
+    texts["dac"] = dac + [".ends dac"]
+    return texts, leaves
+
+
+def leaf_params(params, text):
+    """The parameter lines that a leaf's text uses, each with the comment lines above it."""
+    kept, comments = [], []
+    for line in params:
+        if not line.startswith(".param"):
+            comments.append(line)
+            continue
+        name = line.split()[1].split("=")[0]
+        if re.search(r"\b" + re.escape(name) + r"\b", text):
+            kept += comments + [line]
+        comments = []
+    return kept
+
+
+def wrap(text):
+    lines, line = [], ""
+    for word in text.split():
+        if line and len(line) + len(word) + 1 > 100:
+            lines.append(line)
+            line = "+"
+        line = f"{line} {word}" if line else word
+    return lines + [line]
+
+
+def write():
+    cells = []
+    for build in (build_sampler, build_ladder):
+        lines, _ = build()
+        cells.append(Cell(lines))
+    texts, leaves = split(cells)
+    for name, lines in texts.items():
         (NETLIST / f"{name}.spice").write_text("\n".join(lines) + "\n")
-        print(f"{name}: {devices} transistors")
+    for leaf in LEAVES:
+        count = sum(1 for element in leaves.values() if element == leaf)
+        print(f"{leaf}: {count} elements")
+
+
+if __name__ == "__main__":
+    sys.exit(write())
