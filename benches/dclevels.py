@@ -50,6 +50,11 @@ DECK = """* dclevels, {name} run: whole converter at 16 MHz from power-up
 * the CPU time and moved the figures of the events bench by under 1 %.
 .option xtrtol=2
 
+* reltol 1e-3 takes a run 1.5 to 1.8 times less CPU. On its own it let the step grow to 0.4 ns
+* between clock edges, and the next edge in the phase generator then failed to converge
+* ("timestep too small"), so the step is capped at 0.2 ns.
+.option reltol=1e-3
+
 * supplies and bench references
 * Reset leaves every DAC plate floating, where no operating point exists, so the run starts from
 * zero with the supply ramping up.
@@ -90,7 +95,7 @@ Ceoc eoc 0 10f
 
 .control
 save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(eoc) v(vdd) v(xdut.xp) v(xdut.xn)
-tran 0.2n {stop}n 0 2n uic
+tran 0.2n {stop}n 0 0.2n uic
 
 meas tran vsupply find v(vdd) at=150n
 let vth = vsupply / 2

@@ -503,6 +503,57 @@ With the step capped at 0.2 ns (``tran 0.2n ... 0.2n``) the same run at reltol 1
 before a strobe stayed within 0.028 LSB of the run at 1e-4 (an LSB at the comparator nodes is
 the sum of the steps over 128, 5.9 mV here).
 
+We then ran all 18 ``dclevels`` runs of the three corners that way, typed out by
+``benches/dclevels.py`` on the split DAC and run on their own, three at a time, on a machine shared
+with other work. None stopped. We compared them with the CI run of ca3f5bf (same cells) and with
+reruns at 1e-4 of the test-mode and reset runs of every corner. The test-mode code, the reset code
+and shift and every level read the same, and the mid-scale step error moved by at most 0.008 LSB
+(-0.185 to -0.179 at tt, -0.119 to -0.116 at slow_cold, -0.210 to -0.202 at fast_hot). The one
+exception is level 150 at fast_hot, which read 149, but a rerun of that run at 1e-4 read 149 as
+well. Its seventh decision has a residue of only 0.08 LSB at the comparator nodes (-0.4548 mV
+before the strobe of cycle 12 at 1e-4 and -0.4532 mV at 1e-3), so whatever made the CI run read
+150 was not the tolerance, and that level sits on the edge of its code at fast_hot. The
+comparator-node voltage before the strobe of cycle 7 moved by 0.12 LSB at slow_cold, where the
+node is still settling at the strobe, but the step error that the bench computes from it moved by
+0.003 LSB. The ``dclevels`` decks now run at reltol 1e-3 with the step capped at 0.2 ns. The other
+benches keep reltol 1e-4.
+
+.. list-table:: CPU seconds per ``dclevels`` run at reltol 1e-3 with a 0.2 ns step limit, and at 1e-4
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12
+
+   * - Corner
+     - levels1
+     - levels2
+     - levels3
+     - levels4
+     - test
+     - reset
+   * - tt
+     - 279
+     - 362
+     - 375
+     - 381
+     - 347 (590)
+     - 298 (460)
+   * - slow_cold
+     - 246
+     - 384
+     - 422
+     - 391
+     - 377 (692)
+     - 313 (568)
+   * - fast_hot
+     - 285
+     - 406
+     - 397
+     - 392
+     - 403 (628)
+     - 316 (482)
+
+The figures in parentheses are the reruns at 1e-4, so the looser tolerance saves a factor of 1.5
+to 1.8 per run, about 35 instead of about 60 CPU minutes a corner.
+
 Three drawn leaves under one DAC level
 --------------------------------------
 
