@@ -616,3 +616,14 @@ run was stopped at 175 s of CPU, well past the 47 s it took before. With the hol
 switches open, the ladder's lower plates and its eighth upper plates had no DC path at all. A bench that uses the sampler alone now ties RST and HL1 to HL8 to
 VDD, which holds those plates on VCM as they are at the first decision, and a bench that uses the
 ladder alone ties FLP high for the same reason on the sampler's bottom plates.
+
+Switch resistance bench stops at the phase generator on the old netlist order
+-----------------------------------------------------------------------------
+
+While checking the split, the ``switch_res`` bench at tt on the cells before the split (commit
+e432f35, run on its own) stopped on "timestep too small" at 668.5 ns with trouble at node
+``xphase.clkb``, the phase generator's clock inverter. The same bench on the split DAC, whose only
+difference is the order of the devices and so the order of the matrix, ran through (``r_share_kohm``
+1.17, ``r_reset_kohm`` 2.02). The CI run of ca3f5bf passed it too. So the bench sits near a
+convergence edge at the phase generator's clock input, as the stops at reltol 1e-3 did. The cause
+is not found yet and nothing has been changed for it.
