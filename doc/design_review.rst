@@ -252,3 +252,87 @@ benches run at three corners. These findings came out of both readings.
      - weak check
      - The deck prints the reset code minus the test-mode code of the same run.
      - ``midconversion_reset_shift`` at every corner.
+
+Second transistor revision
+--------------------------
+
+The converter with bootstrapped switches and 8 pF capacitors was read again as netlists, benches,
+the sizing table and the pending list, with the settle bench run at fast_hot from a copy that
+prints each side's signed error and with an independent charge model at the landed plate loads.
+Every transistor row of the specification was met at the three corners. These findings lie in the
+DAC balance, the switch charge at insertion, the oxide margin, three benches and the CPU time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The shipped C_X trim (10.7 um) was outside the DNL limit in the model before any mismatch,
+       the pending list quoted the figures of the 11.3 um trim, and the model and the transistors
+       differ on the mid-scale step by up to 0.35 LSB. The upper plates carry 0.24 to 0.29 % of
+       C, and each 0.1 % there costs about 0.05 LSB of DNL.
+     - blocks dnl, model_agreement
+     - The sizing table runs again on the present cells and sets the model's mid-scale step
+       beside the transistors'. The trim stays until the model agrees with the transistors step
+       by step. The upper plates are not reduced yet.
+     - ``doc/sizing.rst``; ``dnl`` on the pending list with the model's figures at the shipped
+       trim; ``upper_plate_load`` (open).
+   * - 29
+     - Every capacitor floats on both plates for one non-overlap gap at its insertion, and the
+       hold switch's channel charge moves both plates (``plate_reset`` 70 to 140 mV,
+       ``injection_ab`` 0.33 LSB at fast_hot). The design document said that no capacitor ever
+       floats on both plates.
+     - dnl margin, dc_levels at fast_hot
+     - The design document describes the gap. Three cancellations were tried, and none fits the
+       lower-plate budget yet (``doc/design_notes.rst``).
+     - ``plate_reset`` and ``injection_ab`` at every corner (open).
+   * - 30
+     - The boost domain puts exactly VDD across the oxide in steady state, which at fast_hot is
+       the limit itself, so any edge coupling breaks it.
+     - lifetime at fast_hot
+     - The oxide check names every device over VDD + 50 mV with its peak and time. The 0.1 V of
+       margin by design is not built yet.
+     - ``oxide`` at fast_hot (open) and its device table in ``doc/design_notes.rst``.
+   * - 31
+     - The oxide row judged only the 319 boost-domain devices. The first delay inverters of the
+       share and gain-capacitor controls had their input kicked 0.46 V below ground (1.777 V
+       across the oxide), and the cascode of the share bootstrap carries its turn-off current with
+       1.3 to 1.4 V from drain to source.
+     - lifetime
+     - The oxide check reads every device of every block, gate to bulk included. The delay
+       stages of the switch controls sit on MIM loads with short channels.
+     - ``oxide``, ``control_delay_overshoot`` (every corner) and ``boost_drain_source``
+       (fast_hot, open).
+   * - 32
+     - ``share_settling`` read each side against a 3.125 mV LSB and reported a common-mode loss
+       of about 15 fC per share as settling.
+     - wrong figure
+     - The share is read as A minus B against half of its giver's, in the converter's 6.25 mV
+       LSB, and the common mode of the stack at the comparator nodes has a row of its own.
+     - ``settle`` rows ``share_settling`` and ``stack_common_mode`` at every corner.
+   * - 33
+     - The offset deck only echoed its own errors, so a comparator that never decides read
+       about 20 mV.
+     - a check that could not fail
+     - Every such check in the offset, cx and phase decks ends the run with an error.
+     - ``tests/test_bench_checks.py`` runs the decks' checks on stand-in comparators that never
+       decide, stay in reset or trip outside the range, and expects each run to fail.
+   * - 34
+     - The offset's 3 sigma doubled (3.4 to 3.8 mV, then 6.4 to 7.1 mV) with a change of the
+       top-plate switch's driver.
+     - margin of the main figure
+     - A breakdown by block found the preamp pair's drawn threshold difference behind the
+       offset, not the top-plate switch. The sampler netlist gained devices ahead of the preamp,
+       so the same seeds drew other values for the pair. A larger pair would cut it and is not
+       built, because its gate is the largest MOS part of C_X.
+     - ``offset_3sigma``; the breakdown in ``doc/design_notes.rst``.
+   * - 35
+     - CI took 355 CPU minutes, about 180 minutes on a 2-core machine against CI's limit of 120.
+     - CI would stop landing
+     - PROFILE
+     - README's CPU table from the CI run.

@@ -44,4 +44,4 @@ Vub8 UB8 0 {vcm + b8/2}
 Vlb8 LB8 0 {vcm - b8/2}
 .ends ladder_standin
 
-Xladder UA1 UA2 UA3 UA4 UA5 UA6 UA7 UB1 UB2 UB3 UB4 UB5 UB6 UB7 ladder_standin
+Xdac UA1 UA2 UA3 UA4 UA5 UA6 UA7 UB1 UB2 UB3 UB4 UB5 UB6 UB7 ladder_standin
