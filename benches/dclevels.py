@@ -217,6 +217,7 @@ def figures(texts):
                 error = abs(read - code) if valid else 255
                 worst = max(worst, error)
                 result[f"code_{code}"] = read
+                result[f"error_{code}"] = read - code if valid else 255
             if kind == "test":
                 result["testmode_code"] = read if valid else -1
                 result["mid_step_error_lsb"] = midstep.mid_step_error(midstep.read_strobes(texts[name], n))

@@ -98,10 +98,10 @@ end
 save $oxide_nodes
 
 * Delay nodes of the switch controls, first inverter outputs and the stages after them
-set delay_nodes = ( xdac.gpar_e xdac.gpar_f xdac.sh1_e xdac.sh1_f xdac.sh2_e xdac.sh2_f
-+ xdac.sh3_e xdac.sh3_f xdac.sh4_e xdac.sh4_f xdac.sh5_e xdac.sh5_f xdac.sh6_e
-+ xdac.sh6_f xdac.sh7_e xdac.sh7_f xdac.hl1_de xdac.hl1_df xdac.top_de
-+ xdac.top_df xdac.trk_1 xdac.trk_2 xdac.trk_3 xdac.trk_4 )
+set delay_nodes = ( xdac.xdrivers.gpar_e xdac.xdrivers.gpar_f xdac.xdrivers.sh1_e xdac.xdrivers.sh1_f xdac.xdrivers.sh2_e xdac.xdrivers.sh2_f
++ xdac.xdrivers.sh3_e xdac.xdrivers.sh3_f xdac.xdrivers.sh4_e xdac.xdrivers.sh4_f xdac.xdrivers.sh5_e xdac.xdrivers.sh5_f xdac.xdrivers.sh6_e
++ xdac.xdrivers.sh6_f xdac.xdrivers.sh7_e xdac.xdrivers.sh7_f xdac.xdrivers.hl1_de xdac.xdrivers.hl1_df xdac.xdrivers.top_de
++ xdac.xdrivers.top_df xdac.xdrivers.trk_1 xdac.xdrivers.trk_2 xdac.xdrivers.trk_3 xdac.xdrivers.trk_4 )
 save $delay_nodes
 
 * plates, clocks and comparator nodes; a sourced script drops the saves made before it

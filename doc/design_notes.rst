@@ -844,8 +844,10 @@ so that the array and its switches can be drawn and matched on their own.
 
 The circuit functions still build the sampler and the ladder, and the script sorts their devices
 afterwards. A plate is a terminal of a unit capacitor (a ``cap_cmim`` of the unit size) or a
-comparator node. A MIM that touches a plate or a rail belongs to the array, and so does a plain
-capacitor on a plate. A MOS with any terminal on a plate goes to the switches, and everything else
+comparator node. A MIM that touches a plate belongs to the array, and so do the trim and
+gain-setting capacitors, whose sizes are parameters, and a plain capacitor on a plate. The MIM
+loads of the control delay stages sit between a driver node and VSS, so they stay with the
+drivers. A MOS with any terminal on a plate goes to the switches, and everything else
 to the drivers. A device added later therefore lands in its leaf without a rule of its own. Note
 that the start device of each share bootstrap (``_F``) has its source on a plate, so it sits in the
 switch leaf while its partner ``_E`` sits with the drivers.
@@ -859,7 +861,8 @@ also ``netlist/sar_adc.spice`` above it). The 38 dummies are one ring around the
 
 ``scripts/check_split.py`` flattens the converter from ``netlist/sar_adc.spice`` before and after and
 pairs the devices by name with the DAC levels dropped from their paths. All 1332 devices kept their
-model and sizes on the same nets, and the 38 dummy units are the only new devices. The ``plates``
+model and sizes on the same nets, and the 38 dummy units are the only new devices. On the cells
+with the control delay stages on MIM loads it found 1356 devices, again on the same nets. The ``plates``
 and ``bank`` benches at tt printed the same figures before and after (``cx`` holds no DAC cell), and
 the ``dclevels`` levels run at tt read the same codes (40 and 73) with every comparator-node
 voltage before a strobe within 0.0002 LSB. The mismatch draw of each device follows the order of

@@ -4,8 +4,8 @@ Design review
 Before any circuit was drawn, the plan was checked against the specification by working concrete
 cases through it and recomputing its budgets. The first table holds the findings that changed the
 architecture, the second the cases of a second reading of the plan, and the third the findings on
-the second revision of the plan and on the first transistor converter. Severity says which row a
-fault would have broken.
+the second revision of the plan and on the first transistor converter, and the fourth the
+findings on the second transistor revision. Severity says which row a fault would have broken.
 
 Architecture findings
 ---------------------
@@ -334,5 +334,10 @@ DAC balance, the switch charge at insertion, the oxide margin, three benches and
    * - 35
      - CI took 355 CPU minutes, about 180 minutes on a 2-core machine against CI's limit of 120.
      - CI would stop landing
-     - PROFILE
-     - README's CPU table from the CI run.
+     - A converter run was profiled with ngspice's own accounting: 93 % of the accepted time
+       points fall in the 8 ns after each clock edge, and loading the 910 MOS devices takes 89 %
+       of the time. The ``dclevels`` runs now use reltol 1e-3 with the step held to 0.2 ns, which
+       removed the "timestep too small" stops and saves a factor of 1.5 to 1.8. The offset bench
+       carries the whole DAC since the split, which costs about as much again.
+     - The profile and the check of the cut at every corner in ``doc/design_notes.rst``;
+       README's CPU table from the CI run; ``ci-time`` on the pending list.

@@ -33,6 +33,7 @@ def right_codes():
 def test_right_codes_give_no_error():
     result = dclevels.figures(right_codes())
     assert result["max_error_lsb"] == 0
+    assert result["error_8"] == 0 and result["error_248"] == 0
     assert result["testmode_code"] == 127
     assert result["reset_code"] == 128
     assert result["reset_shift"] == 1
@@ -50,6 +51,14 @@ def test_worst_code_error_in_any_run(run, codes, worst):
     texts = right_codes()
     texts[run] = log(codes)
     assert dclevels.figures(texts)["max_error_lsb"] == worst
+
+
+def test_signed_error_of_each_level():
+    texts = right_codes()
+    texts["levels1"] = log([10])
+    texts["levels4"] = log([184, 213])
+    result = dclevels.figures(texts)
+    assert result["error_8"] == 2 and result["error_216"] == -3 and result["error_184"] == 0
 
 
 def test_worst_taken_over_runs_in_both_orders():

@@ -19,13 +19,13 @@ figure here comes from an extracted layout, and the converter is not signed off.
               VREFP VREFN VCM
                   |    |   |
              +----------------------------------------------+      +------------+
-             | dac_ladder: 8 x 8 pF per side, reference     |<-VB--| boost_pump |<-- PH1, PH2
+             | ladder:     8 x 8 pF per side, reference     |<-VB--| boost_pump |<-- PH1, PH2
              | charge, reset, hold, bootstrapped shares,    |      +------------+
              | lower-plate crossbars, gain-setting capacitor|            |
              +----------------------------------------------+            | VB
                   | upper plates                                         v
   VIP --1k--+----------------------------------------------+      +--------+   +-----------+   +----------+
-            | dac_sampler: C_S per side, input gates,      |--XP->|        |-->|           |-->|          |
+            | sampler:     C_S per side, input gates,      |--XP->|        |-->|           |-->|          |
   VIN --1k--+ top reset, bottom flip, XP/XN switch bank,   |--XN->| preamp |   | strongarm |   | sr_latch |--DEC--+
             | C_X trim                                     |      +--------+   +-----------+   +----------+       |
             +----------------------------------------------+                        ^ PH2                        |
@@ -39,8 +39,10 @@ figure here comes from an extracted layout, and the converter is not signed off.
 
 | Block | File | Contents |
 |---|---|---|
-| `dac_sampler` | `netlist/dac_sampler.spice` (typed out by `scripts/gen_dac.py`) | sampling capacitors, transmission-gate input switches, bootstrapped top-plate reset, bottom-plate flip, the two comparator-node switches of every upper plate, C_X trim |
-| `dac_ladder` | `netlist/dac_ladder.spice` (typed out by `scripts/gen_dac.py`) | reference capacitors of four 2 pF cap_cmim units, reference charge, bootstrapped reset, hold, share and gain switches, lower-plate crossbars, gain-setting capacitor |
+| `dac` | `netlist/dac.spice` (typed out by `scripts/gen_dac.py`) | the DAC level, the three leaves below with the ports of sampler and ladder together |
+| `dac_array` | `netlist/dac_array.spice` (typed out) | the 72 cap_cmim units of C_S and the eight reference capacitors of both polarities, 38 dummy units, C_X trim, gain-setting capacitor, estimated plate loads |
+| `dac_switches` | `netlist/dac_switches.spice` (typed out) | every pass device with a terminal on a plate or a comparator node: input gates, top reset, bottom flip, comparator-node bank, bootstrapped reset, hold, share and gain switches, reference charge, lower-plate crossbars |
+| `dac_drivers` | `netlist/dac_drivers.spice` (typed out) | logic drivers, delay stages on MIM loads, level shifters, bootstrap circuits and their boost capacitors |
 | `boost_pump` | `netlist/boost_pump.spice` | gate rail VB = VDD + VREFN for the switches with one side on VCM |
 | `preamp` | `netlist/preamp.spice` | 12/1 um NMOS pair, rppd loads, mirrored tail, output clamps, NMOS neutralisation |
 | `strongarm` | `netlist/strongarm.spice` | StrongARM latch, 6/1 um pair |
@@ -48,6 +50,9 @@ figure here comes from an extracted layout, and the converter is not signed off.
 | `phase_gen` | `netlist/phase_gen.spice` | non-overlapping PH1 and PH2 from CLK, gap set by slow inverters on MIM loads |
 | `sar_logic` | `rtl/sar_logic.sv` | sequencer, switch controls as break and make registers |
 | `sar_adc` | `netlist/sar_adc.spice` | top level |
+
+The array and the switch leaf are the parts that will be drawn. `scripts/check_split.py` flattens
+the converter and checks that the split kept every device on the same nets with the same sizes.
 
 ## Ports
 
@@ -175,13 +180,16 @@ Yosys, Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
 On a fresh machine, from the root of a clone:
 
 ```
-bash .ci/run          # the tests: unit tests, signoff run on every configuration, and the open items
-make sizing           # block simulations and the C_X and gain-capacitor table (doc/sizing.rst), outside CI
-make -j6 crossings    # shortest bench of each block at the crossings of the ranges, outside CI
+make sweep        # the whole converter at tt: eight DC levels and a test-mode conversion, codes and errors
+bash .ci/run      # the tests: unit tests, signoff run on every configuration, and the open items
 ```
 
-`.ci/run` installs what it uses and then runs `make test`. Open items are listed in
-`signoff/pending`, each with its reason, and CI prints that list at the end.
+`make sweep` prints the code of each level (`code_8` for the level at the centre of code 8), its
+signed error (`error_8`) and the test-mode code, and takes about 12 minutes on six cores. `.ci/run`
+installs what it uses and then runs `make test`. Open items are listed in `signoff/pending`, each
+with its reason, and CI prints that list at the end. Two longer targets stay outside CI:
+`make sizing` (block simulations and the C_X and gain-capacitor table of `doc/sizing.rst`) and
+`make -j6 crossings` (the shortest bench of each block at the crossings of the ranges).
 
 ## Documents
 
