@@ -20,7 +20,8 @@ PDK_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tec
 WORK = ROOT / "build/work_model"
 NETLISTS = ROOT / "netlist"
 FIGURES = ROOT / "build/model"
-CELLS = ("dac_sampler", "dac_ladder", "preamp", "strongarm")
+DAC_LEAVES = ("dac_array", "dac_switches", "dac_drivers")
+CELLS = ("dac", *DAC_LEAVES, "preamp", "strongarm")
 
 # the two crossings of MIM and MOS corners take the supply and temperature of the MOS corner
 CROSSINGS = {
@@ -41,18 +42,15 @@ NODE_SPAN = 0.3
 NODE_OTHER = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
 NODE_RAMP = 200e-9
 
-LADDER_CONTROLS = (["RST"] + [f"HL{k}" for k in range(1, 9)] + ["CHG", "GPAR"]
-                   + [f"SH{k}" for k in range(1, 8)] + [f"XS{k}" for k in range(1, 8)]
-                   + [f"XX{k}" for k in range(1, 8)])
-SAMPLER_CONTROLS = (["TRK", "FLP", "TOP", "CE0"] + [f"CS{k}" for k in range(1, 8)]
-                    + [f"CX{k}" for k in range(1, 8)])
 UPPER_PORTS = [f"U{p}{k}" for p in "AB" for k in range(1, 8)]
-LADDER_PORTS = (["VDD", "VSS", "VB", "VCM", "VREFP", "VREFN", "SP", "SN", *UPPER_PORTS]
-                + LADDER_CONTROLS)
-SAMPLER_PORTS = (["VDD", "VSS", "VB", "VREFN", "VIP", "VIN", "VCM", "XP", "XN", "SP", "SN", *UPPER_PORTS]
-                 + SAMPLER_CONTROLS)
-LADDER_INNER = ([f"L{p}{k}" for p in "AB" for k in range(1, 9)] + ["UA8", "UB8", "UGA", "UGB"])
-SAMPLER_INNER = ["BP", "BN"]
+DAC_CONTROLS = (["TRK", "FLP", "TOP", "CE0"] + [f"CS{k}" for k in range(1, 8)] + [f"CX{k}" for k in range(1, 8)]
+                + ["RST"] + [f"HL{k}" for k in range(1, 9)] + ["CHG", "GPAR"]
+                + [f"SH{k}" for k in range(1, 8)] + [f"XS{k}" for k in range(1, 8)]
+                + [f"XX{k}" for k in range(1, 8)])
+# the dac level takes VREFP after the sampling controls
+DAC_PORTS = (["VDD", "VSS", "VB", "VREFN", "VIP", "VIN", "VCM", "XP", "XN", "SP", "SN", *UPPER_PORTS]
+             + DAC_CONTROLS[:18] + ["VREFP"] + DAC_CONTROLS[18:])
+DAC_INNER = ["BP", "BN", *[f"L{p}{k}" for p in "AB" for k in range(1, 9)], "UA8", "UB8", "UGA", "UGB"]
 PLATES = ["SP", "SN", "BP", "BN", *[f"{x}{p}{k}" for x in "UL" for p in "AB" for k in range(1, 9)], "UGA", "UGB"]
 MIM_WIDTHS = (8.0, 12.0, 16.0, 24.0, 36.5)
 
@@ -123,15 +121,17 @@ def subcircuit(text, cell):
     return match.group(0)
 
 
-def ports(body):
+def head_lines(body):
     lines = body.split("\n")
-    head = [lines[0]]
-    for line in lines[1:]:
-        if line.startswith("+"):
-            head.append(line[1:])
-        else:
-            break
-    return " ".join(head).split()[2:]
+    count = 1
+    while count < len(lines) and lines[count].startswith("+"):
+        count += 1
+    return count
+
+
+def ports(body):
+    lines = body.split("\n")[:head_lines(body)]
+    return " ".join(line.lstrip("+") for line in lines).split()[2:]
 
 
 def parameter(body, name):
@@ -148,9 +148,8 @@ def probe(body, cell, inner):
     if missing:
         raise Failed(f"{cell} has no node {', '.join(missing)}")
     lines = body.split("\n")
-    count = 1 + sum(1 for line in lines[1:] if line.startswith("+"))
     head = f".subckt {cell}_probe " + " ".join(ports(body) + list(inner))
-    rest = [line for line in lines[count:]]
+    rest = lines[head_lines(body):]
     rest[-1] = f".ends {cell}_probe"
     return "\n".join([head, *rest])
 
@@ -165,28 +164,26 @@ class Cells:
     """The cell netlists of one corner, checked against the port lists the model is built on."""
 
     def __init__(self, text):
-        self.sampler = subcircuit(text, "dac_sampler")
-        self.ladder = subcircuit(text, "dac_ladder")
+        self.dac = subcircuit(text, "dac")
+        self.leaves = [subcircuit(text, leaf) for leaf in DAC_LEAVES]
         self.preamp = subcircuit(text, "preamp")
         self.strongarm = subcircuit(text, "strongarm")
-        check_ports(self.sampler, "dac_sampler", SAMPLER_PORTS)
-        check_ports(self.ladder, "dac_ladder", LADDER_PORTS)
-        self.cxtrim_w = parameter(self.sampler, "cxtrim_w")
-        self.cg_w = parameter(self.ladder, "cg_w")
-        self.unit_w = unit_width(self.ladder)
+        check_ports(self.dac, "dac", DAC_PORTS)
+        array = self.leaves[0]
+        self.cxtrim_w = parameter(array, "cxtrim_w")
+        self.cg_w = parameter(array, "cg_w")
+        self.unit_w = unit_width(array)
+
+    def bodies(self):
+        return [self.dac, *self.leaves, self.preamp, self.strongarm]
 
     def text(self, probes):
-        parts = [self.preamp, self.strongarm]
-        if probes:
-            parts += [probe(self.sampler, "dac_sampler", SAMPLER_INNER),
-                      probe(self.ladder, "dac_ladder", LADDER_INNER)]
-        else:
-            parts += [self.sampler, self.ladder]
-        return "\n\n".join(parts) + "\n"
+        dac = probe(self.dac, "dac", DAC_INNER) if probes else self.dac
+        return "\n\n".join([self.preamp, self.strongarm, *self.leaves, dac]) + "\n"
 
 
-def unit_width(ladder):
-    widths = re.findall(r"^XCA1_\S*\s+UA1\s+LA1\s+cap_cmim\s+w=([0-9.]+)u", ladder, re.M | re.I)
+def unit_width(array):
+    widths = re.findall(r"^XCA1_\S*\s+UA1\s+LA1\s+cap_cmim\s+w=([0-9.]+)u", array, re.M | re.I)
     if len(widths) != UNIT_COUNT or len(set(widths)) != 1:
         raise Failed("capacitor 1 is not four equal cap_cmim units")
     return float(widths[0])
@@ -223,23 +220,14 @@ def deck(title, header, cells, body, probes):
 
 
 def instances(probes, controls):
-    """Sampler, ladder and comparator with the bench nets; control nets are named c_<CONTROL>."""
-    sampler = [f"{p.lower()}" for p in SAMPLER_PORTS]
-    ladder = [f"{p.lower()}" for p in LADDER_PORTS]
-    for i, p in enumerate(SAMPLER_PORTS):
-        if p in SAMPLER_CONTROLS:
-            sampler[i] = f"c_{p.lower()}"
-    for i, p in enumerate(LADDER_PORTS):
-        if p in LADDER_CONTROLS:
-            ladder[i] = f"c_{p.lower()}"
-    sampler[1] = ladder[1] = "0"
+    """DAC and comparator with the bench nets; control nets are named c_<CONTROL>."""
+    nets = [f"c_{p.lower()}" if p in DAC_CONTROLS else p.lower() for p in DAC_PORTS]
+    nets[DAC_PORTS.index("VSS")] = "0"
     suffix = "_probe" if probes else ""
     if probes:
-        sampler += [n.lower() for n in SAMPLER_INNER]
-        ladder += [n.lower() for n in LADDER_INNER]
+        nets += [n.lower() for n in DAC_INNER]
     lines = [
-        "Xsampler " + " ".join(sampler) + f" dac_sampler{suffix}",
-        "Xladder " + " ".join(ladder) + f" dac_ladder{suffix}",
+        "Xdac " + " ".join(nets) + f" dac{suffix}",
         "Xpreamp vdd 0 xn xp prep pren pen preamp",
         "Xlatch vdd 0 prep pren latp latn clk strongarm",
         f"Cw_xp xp 0 {wire_on_comparator_nodes():g}",
@@ -256,7 +244,7 @@ def instances(probes, controls):
         "VPEN pen 0 {vdd}",
         "VCLK clk 0 0",
     ]
-    for control in [*SAMPLER_CONTROLS, *LADDER_CONTROLS]:
+    for control in DAC_CONTROLS:
         lines.append(f"VC_{control} c_{control.lower()} 0 {controls.get(control, 0)}")
     return lines
 
@@ -358,11 +346,8 @@ def node_deck(header, cells, vcm):
         "wrdata node.txt v(xp) v(xn) i(vxp)",
         "quit", ".endc",
     ]
-    # the sampler alone has no use for the ladder; keep only the cells the node sees
-    text = "\n".join([f"* comparator-node charge against XP and XN", f".include {header}",
-                      cells.preamp, cells.strongarm, cells.sampler,
-                      *[line for line in lines if not line.startswith("Xladder")], *control, ".end"])
-    return text + "\n", points
+    text = deck("comparator-node charge against XP and XN", header, cells, "\n".join(lines + control), False)
+    return text, points
 
 
 def read_node(folder, points, vcm):
@@ -436,7 +421,7 @@ def event_deck(header, cells, volts, vcm, group):
         else:
             lines.append(f"RT_{name} {name} t_{name} {tie}")
             lines.append(f"VT_{name} t_{name} 0 {{vcm}}")
-    for control in [*SAMPLER_CONTROLS, *LADDER_CONTROLS]:
+    for control in DAC_CONTROLS:
         windows = schedule.get(control, [])
         if control == "FLP":
             windows = [(-1, 1.0)]
@@ -479,7 +464,7 @@ def simulate(name, corner, folder):
     spiceinit(folder)
     header, text = sources(name, corner, folder)
     cells = Cells(text)
-    digest = hashlib.sha1("\n\n".join([cells.sampler, cells.ladder, cells.preamp, cells.strongarm]).encode())
+    digest = hashlib.sha1("\n\n".join(cells.bodies()).encode())
     vcm = corner["params"].get("vcm", 0.6)
     vdd = corner["vdd"]
     figures = {"generated_by": "model/blocks.py", "corner": name, "cells_sha1": digest.hexdigest()[:12],
