@@ -7,7 +7,7 @@ MODEL_FIGURES := build/model
 model-figures:
 	$(PYTHON) model/blocks.py --jobs 2 --out $(MODEL_FIGURES)
 
-# about 13 minutes on two cores: five sets of block simulations, then the model sweep
+# about 17 minutes on two cores: five sets of block simulations, then the model sweep
 sizing: model-figures
 	$(PYTHON) scripts/size_dac.py --figures $(MODEL_FIGURES) --jobs 2 > $(MODEL_FIGURES)/sizing.txt
 	@cat $(MODEL_FIGURES)/sizing.txt
