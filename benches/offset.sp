@@ -49,6 +49,11 @@ Xlatch vdd 0 prep pren latp latn ph2 strongarm
 Xsr vdd 0 latn latp dec decb sr_latch
 Xphase vdd 0 clk ph1 ph2 phase_gen
 
+* With the whole DAC in the deck, one trial in about 180 at tt failed every operating-point method
+* and left NaN on every node. 1 TOhm from each node to ground gives the floating ladder nets a DC
+* path; on a 10 fF plate that is a time constant of 10 s against a 65 ns trial.
+.option rshunt=1e12
+
 * sequencer inputs and wiring, estimated
 Cw_xp xp 0 6f
 Cw_xn xn 0 6f

@@ -885,6 +885,15 @@ switches open, the ladder's lower plates and its eighth upper plates had no DC p
 VDD, which holds those plates on VCM as they are at the first decision, and a bench that uses the
 ladder alone ties FLP high for the same reason on the sampler's bottom plates.
 
+That was not enough for every trial. In the offset run at tt on the merged cells (``signoff sim
+signoff/adc.toml offset --corner tt``), sample 1 needed source stepping for trials 7 and 8 and
+failed dynamic gmin, true gmin and source stepping at trial 9, which left NaN on every node and
+voided the run, so ``offset_3sigma`` had no figure. The same deck with ``.option rshunt=1e12``
+(1 TOhm from every node to ground) or with ``gmin=1e-11`` solved every trial without stepping and
+read -1.05 mV, one bisection step from the -0.98 mV that the failing run had reached. The offset
+deck now carries ``rshunt=1e12``, which gives a floating 10 fF node a time constant of 10 s
+against a 65 ns trial.
+
 Switch resistance bench stops at the phase generator on the old netlist order
 -----------------------------------------------------------------------------
 
