@@ -904,3 +904,15 @@ difference is the order of the devices and so the order of the matrix, ran throu
 1.17, ``r_reset_kohm`` 2.02). The CI run of ca3f5bf passed it too. So the bench sits near a
 convergence edge at the phase generator's clock input, as the stops at reltol 1e-3 did. The cause
 is not found yet and nothing has been changed for it.
+
+Delay-stage MIM loads sorted into the array
+-------------------------------------------
+
+When the split met the control delay stages on their 4 um MIM loads, the first sorting rule put
+every MIM with a terminal on a rail into ``dac_array``. Each delay node then became a port of the
+array, the sorting grew the set of plates through it, and the inverters on those nodes went to
+the switch leaf. The ``events`` bench at fast_hot failed on the path ``xdac.gpar_e``, which no
+longer existed once the rule was mended. Only a MIM on a plate now joins the array, with the trim
+and gain-setting capacitors, whose sizes are parameters, and the test of the sorting holds a delay
+stage and its load in the driver leaf. ``scripts/check_split.py`` could not see this, because it
+compares flattened devices and nets, which the wrong sorting kept.

@@ -71,105 +71,111 @@ the converter and checks that the split kept every device on the same nets with 
 
 Figures are from the schematic with estimated plate and wire loads; none comes from the model or
 from an extracted layout. They are from the run of `bash .ci/run` on a clean clone of commit
-ca3f5bf on 2026-12-25 (HOME empty, 47 minutes on 8 cores, SIGNOFF OPEN with every failing item on
-the pending list). The CI run of 6b3f02b, which simulates the same cells and decks, printed the
-same figures. A row marked open is on the pending list.
+a22eb85 on 2026-12-26 (HOME empty, 52 minutes on 8 cores, SIGNOFF OPEN with every failing item on
+the pending list). A row marked open is on the pending list.
 
 | Row | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
 | `dc_levels_typical`: largest error of eight DC levels | 1 LSB | 1 | | | met |
 | `dc_levels` | 1 LSB | 1 | 1 | 1 | met |
 | `testmode_code` | 127 to 128 | 127 | 128 | 127 | met |
-| `offset_3sigma`: mean -/+ 3 sigma, 20 samples | 9.4 mV | -6.9 / +6.4 | -6.9 / +6.4 | -7.1 / +6.6 | met |
-| `supply_power`: analog run plus kit-cell sequencer run | 160 uW | 74.7 | | | met |
+| `offset_3sigma`: mean -/+ 3 sigma, 20 samples | 9.4 mV | -4.5 / +6.7 | -4.3 / +6.5 | -5.1 / +7.5 | met |
+| `supply_power`: analog run plus kit-cell sequencer run | 160 uW | 75.3 | | | met |
 | `power_codes` | 1 LSB | 1 (101 for 100) | | | met |
 | `logic_bench`, `logic_reset` | 0 | 0, 0 | | | met |
 | `dnl`, `missing_codes`, `enob`, `model_agreement` | | | | | open, model bench not built |
 | `flow_routing`, `flow_setup_slack`, `flow_hold_slack` | | | | | open, flow not run |
 
 The DC levels read at tt 8 40 73 105 150 184 216 248, at slow_cold 7 39 71 103 150 184 216 248
-and at fast_hot 8 40 73 105 150 184 216 248, for levels at the centres of codes 8, 40, 72, 104,
-150, 184, 216 and 248. At fast_hot the levels used to read compressed about mid-scale (10 and 246
-for 8 and 248), which came from off-state leakage at 125 C in the bootstrap start devices and in
-the top-plate reset and the hold switch of capacitor 1 (`doc/design_notes.rst`).
+and at fast_hot 8 40 73 105 149 184 216 248, for levels at the centres of codes 8, 40, 72, 104,
+150, 184, 216 and 248. Level 150 at fast_hot sits on the edge of its code (0.08 LSB of residue
+at its seventh decision), and read 150 in the CI run of ca3f5bf.
 
-The offset samples moved between revisions of the cells (3 sigma of 3.4 to 3.8 mV in the CI run
-of 8a0ef33, 6.4 to 7.1 mV here). The mismatch draw of each device follows the order and count of
-the devices in the netlists, so a netlist that gains devices draws other samples; 20 samples give
-the 3 sigma to about 16 %.
+The offset is carried by the preamp pair (a breakdown by block is in `doc/design_notes.rst`):
+its sigma is 1.8 to 2.1 mV over the corners, against 1.8 mV expected from the kit's mismatch of
+the 12/1 um pair. The mismatch draw of each device follows the order and count of the devices in
+the netlists, so the split of the DAC into leaves drew new samples (3 sigma of 6.4 to 7.1 mV in
+the CI run of ca3f5bf), and 20 samples give the 3 sigma to about 16 %.
 
 The supply power is the sum of two transistor runs made side by side: the analog blocks with the
-co-simulated sequencer, and the sequencer as kit cells alone on the decisions of the same code,
-loaded by the gate area of the switch drivers. The analog run starts with the boost rail charged,
-converts once to settle and measures the second conversion. The kit-cell half runs at reltol 1e-3
-(`signoff sim signoff/adc.toml power --corner tt` on the same cells gave 27.9 uW analog and
-46.7 uW kit-cell sequencer).
+co-simulated sequencer (28.7 uW), and the sequencer as kit cells alone on the decisions of the
+same code, loaded by the gate area of the switch drivers (46.7 uW). The analog run starts with the
+boost rail charged, converts once to settle and measures the second conversion. The kit-cell half
+runs at reltol 1e-3.
 
 Rows of our own:
 
 | Row | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| `mid_scale_step`: DNL of codes 127 and 128 | 0.5 LSB | -0.19 | -0.12 | -0.21 | met |
+| `mid_scale_step`: DNL of codes 127 and 128 | 0.5 LSB | -0.18 | -0.12 | -0.20 | met |
 | `midconversion_reset`, `_shift` | 127 to 128, 1 code | 127, 0 | 128, 0 | 128, 1 | met |
 | `lower_plate_load`, beyond the MIM's own metal | 0.15 % of C | 0.12 | 0.11 | 0.13 | met |
-| `upper_plate_load` | 0.2 % of C | 0.26 | 0.24 | 0.29 | open |
+| `upper_plate_load` | 0.2 % of C | 0.26 | 0.24 | 0.28 | open |
 | `share_switch`, worst over 0.2 to 1.0 V | 3 kOhm | | 1.19 | | met |
 | `reset_switch` | 3 kOhm | | 6.95 | | open |
-| `share_settling` | 0.25 LSB | 0.50 | 0.42 | 0.67 | open |
+| `share_settling`: A - B against half its giver's | 0.25 LSB | 0.032 | 0.064 | 0.044 | met |
+| `stack_common_mode` at the comparator nodes | 38.9 mV | 20.2 | 15.9 | 27.0 | met |
 | `reset_settling` | 0.25 LSB | 0.22 | 0.16 | 0.32 | open |
 | `hold_leakage`, droop over one conversion | 0.1 LSB | 0.005 | 0.0006 | 0.20 | open |
 | `preamp_gain` | at least 5 | 6.81 | 7.13 | 5.69 | met |
 | `comparator_cx_shift` | 6.4 fF | -4.0 | 4.6 | -4.5 | met |
 | `phase_gap`, `phase_gap_slow` | 0.4 ns, 1 ns | 2.68 | 3.77 | 2.32 | met |
 | `phase_delay_overshoot` | 0.1 V | 0.035 | 0.025 | 0.045 | met |
+| `control_delay_overshoot`: delay nodes of the switch controls | 0.1 V | 0.043 | 0.031 | 0.061 | met |
 | `bank_wiring` | 0 switches | 0 | | | met |
 | `dac_step_direction` | 0 steps | 0 | | | met |
 | `plate_reset` | 10 mV | 102 | 70 | 140 | open |
 | `injection_ab` | 0.1 LSB | 0.15 | 0.05 | 0.33 | open |
-| `oxide` | 1.32 V | | | 1.41 | open |
-| `x_settle` | 0.1 LSB | | 0.117 | | open |
-| `top_gap` | 0.1 ns | 1.75 | 1.89 | 1.85 | met |
+| `oxide`: every device of every block | 1.32 V | | | 1.57 | open |
+| `boost_drain_source` | 1.32 V | | | 1.48 | open |
+| `x_settle` | 0.1 LSB | | 0.118 | | open |
+| `top_gap` | 0.1 ns | 1.72 | 2.59 | 1.30 | met |
 | `sequencer_break_make`, `sequencer_late_makes` | 0.2 ns, 0 | 5.51, 0 | 7.95, 0 | 4.62, 0 | met |
 
-The sizing table (`doc/sizing.rst`, model, no mismatch) chose a C_X trim of 11.3 um and a
-gain-setting capacitor of 15.3 um. The transistor mid-scale step then moved the trim to 10.7 um,
-where the model's DNL is 0.50, 0.42 and 0.56 LSB at tt, slow_cold and fast_hot; the model and the
-transistors differ at the mid code by up to 0.35 LSB, which is for the agreement bench to explain.
-The preamp has changed since the table was made (its input capacitance at balance moved by +0.02,
--2.4 and +6.1 fF), and the table has not been run again.
+The oxide row now reads every device of the pump, the DAC, the preamp, both latches and the phase
+generator, gate to bulk included. Its worst device at fast_hot is the preamp pair, whose outputs
+the StrongARM's reset lifts to 2.1 V; the boost domain alone reads 1.41 V
+(`doc/design_notes.rst` lists every device over VDD + 50 mV).
+
+The sizing table (`doc/sizing.rst`, model, no mismatch, run again on the split cells) gives the
+shipped C_X trim of 10.7 um and gain-setting capacitor of 15.3 um a DNL of 0.529, 0.465 and 0.538
+LSB at tt, slow_cold and fast_hot. The model's mid-scale step differs from the transistors' by
+0.26 to 0.31 LSB at every corner, so its own choice (11.4 and 15.2 um, 0.443 LSB) is not taken
+until the model agrees with the transistors step by step.
 
 ## CPU time
 
 `make test` runs a small monitor beside the sign-off run (`scripts/cpu_monitor.py`). It reads
 the CPU time of every ngspice process of the checkout from `/proc` once a second and prints the
-table below at the end, so each run can lose up to a second. The CI run of commit ca3f5bf took 47
-minutes of wall time and 355 CPU minutes (user time of `bash .ci/run`) on 8 cores, against a
-limit of 40 minutes, and the `dclevels` commands ran for up to 33 minutes each, against 20 (44
-minutes in the CI run of 6b3f02b, with the same cells). Both limits are on the pending list
-(`ci-time`). The converter costs about 5 CPU minutes per simulated microsecond, and the locked
-`dclevels` rows need eight levels and a test-mode conversion from one run per corner, so the three
-`dclevels` commands alone fill the cores for about 20 minutes. The table is from the CI run of
-ca3f5bf.
+table below at the end, so each run can lose up to a second. The CI run of commit a22eb85 took 52
+minutes of wall time and 398 CPU minutes (user time of `bash .ci/run`) on 8 cores, against an aim
+of 200 CPU minutes, and its longest command (`dclevels` at one corner) ran for 18.8 minutes
+against the 20-minute limit. On a 2-core machine CI would take over three hours, past its limit of
+120 minutes, so `ci-time` stays on the pending list. The table is from that run.
 
 | Bench | Runs | CPU minutes | Longest run, CPU minutes | Longest run, wall minutes |
 |---|---|---|---|---|
-| dclevels | 3 commands of 6 converter runs side by side | 199.0 | 12.2 | 33.1 |
-| offset | 60 | 55.0 | 1.1 | 3.0 |
-| seqcells | 3 | 39.4 | 13.9 | 15.6 |
-| events | 3 | 22.2 | 7.7 | 9.2 |
-| power | 1 command of 2 runs side by side | 18.0 | 9.8 | 12.1 |
-| settle | 3 | 8.8 | 3.1 | 3.1 |
-| switch_res | 1 | 8.0 | 8.0 | 8.8 |
-| leakage | 3 | 1.5 | 0.6 | 0.6 |
-| plates | 3 | 1.3 | 0.4 | 0.4 |
-| bank (with the planted fault's run) | 2 | 0.3 | 0.1 | 0.1 |
+| offset | 60 | 167.1 | 3.2 | 8.8 |
+| dclevels | 3 commands of 6 converter runs side by side | 114.6 | 7.0 | 18.8 |
+| seqcells | 3 | 42.2 | 14.7 | 15.8 |
+| events | 3 | 28.7 | 9.9 | 10.9 |
+| power | 1 command of 2 runs side by side | 19.5 | 10.9 | 12.1 |
+| settle | 3 | 11.8 | 4.1 | 4.2 |
+| switch_res | 1 | 8.9 | 8.9 | 9.6 |
+| leakage | 3 | 1.6 | 0.6 | 0.6 |
+| bank (with the planted fault's run) | 2 | 1.3 | 0.7 | 0.7 |
+| plates | 3 | 1.3 | 0.5 | 0.5 |
 | cx | 3 | 0.2 | 0.1 | 0.1 |
-| phase | 3 | 0.1 | 0.0 | 0.0 |
-| all ngspice runs | 104 | 353.7 | | |
+| phase | 3 | 0.0 | 0.0 | 0.0 |
+| all ngspice runs | 104 | 397.4 | | |
 
-The logic bench and the planted sequencer fault run in Icarus Verilog, and the faults stage took
-11 s for both planted faults. We measured reltol 1e-3, trapezoidal integration, a looser trtol and KLU on the converter,
-and each either stopped some runs on "timestep too small" or saved little (`doc/design_notes.rst`).
+The converter runs of `dclevels` now use reltol 1e-3 with the time step held to 0.2 ns, which cut
+them from 199 to 115 CPU minutes (CI run of ca3f5bf against this one). Every code read the same
+except level 150 at fast_hot (above), and the mid-scale step moved by at most 0.012 LSB. The offset bench, which holds only the sampler, pump and
+comparator in function, carries the whole DAC since the split (910 MOS devices against 316), and
+went from 55 to 167 CPU minutes. The logic bench and the planted sequencer fault run in Icarus
+Verilog, and the faults stage took 40 s for both planted faults. `doc/design_notes.rst` has the
+profile of a converter run.
 
 ## Running it
 
