@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
-"""Eight DC levels, the test-mode code and a reset in mid-conversion, in six runs made side by side.
+"""DC levels, comparator settling, the test-mode code and a reset in mid-conversion, in seven runs side by side.
 
-Each run is the whole converter with the co-simulated sequencer. The power-up run takes one DC
-level, three runs take two levels each, one takes the last level and then a test-mode conversion,
-and one a full-scale conversion cut by a reset in cycle 7 and the test-mode conversion after that
-reset. Test mode ignores the input, which stays at full scale there. The runs are cut so that none
-is much longer than another, because the slowest sets the bench's time.
+Each run is the whole converter with the co-simulated sequencer. The eight levels across full
+scale sit at the centres of codes 8, 40, 72, 104, 150, 184, 216 and 248. Two more, at the centres
+of codes 109 and 146, are converted first after power-up, because 109 leaves a small residue right
+after the two largest steps, where an unsettled comparator node shows first. A second power-up run
+converts 109 with the high phase of every decision cycle stretched, and the comparator input at
+the time of a 16 MHz strobe is compared with its value at the stretched strobe. One run takes the
+last level and then a test-mode conversion, and one a full-scale conversion cut by a reset in
+cycle 7, the test-mode conversion after that reset and the level of code 8. Test mode ignores the
+input, which stays at full scale there.
 """
 
 import sys
@@ -15,7 +19,13 @@ import subruns
 
 LSB = 6.25e-3
 PERIOD = 62.5
+HIGH = 31.05
+EDGE = 0.2
 READ_AFTER = 915.0
+DECISIONS = range(6, 14)
+# extra high time of each decision cycle in the stretched conversion (ns), which doubles the time
+# from PH1 to the strobe
+STRETCH = 31.25
 FULL_SCALE = 248
 # the converter's cycle 7, where the reset lands, and the edge after its release enters cycle 14
 RESET_AT = 442.5
@@ -33,13 +43,16 @@ SHORT = {"release": 40.0, "first": 197.5, "rail": True}
 # run: start, and conversions as (code of the level, or None to keep the one before, and how each
 # is made)
 RUNS = {
-    "levels1": (POWER_UP, [(8, "level")]),
+    "levels1": (POWER_UP, [(109, "level"), (146, "level")]),
+    "settle": (POWER_UP, [(109, "stretched")]),
     "levels2": (SHORT, [(40, "level"), (72, "level")]),
     "levels3": (SHORT, [(104, "level"), (150, "level")]),
     "levels4": (SHORT, [(184, "level"), (216, "level")]),
     "test": (SHORT, [(FULL_SCALE, "level"), (FULL_SCALE, "test")]),
-    "reset": (SHORT, [(FULL_SCALE, "cut"), (None, "test after reset")]),
+    "reset": (SHORT, [(FULL_SCALE, "cut"), (None, "test after reset"), (8, "level")]),
 }
+# the stretched conversion: (run, conversion)
+SETTLED = ("settle", 0)
 
 DECK = """* dclevels, {name} run: whole converter at 16 MHz from power-up
 .include netlist/sar_adc.spice
@@ -67,7 +80,7 @@ Vrefn refn_src 0 {{vrefn}}
 Rrefn refn_src vrefn 5
 
 * clock, reset and test
-Vclk clk_src 0 pulse(0 {{vdd}} 10n 0.2n 0.2n 31.05n 62.5n)
+Vclk clk_src 0 pwl({clock})
 Rclk clk_src clk 50
 Vrst rst_src 0 pwl({reset})
 Rrst rst_src rst_n 50
@@ -94,17 +107,19 @@ Cd7 d7 0 10f
 Ceoc eoc 0 10f
 
 .control
-save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(eoc) v(vdd) v(xdut.xp) v(xdut.xn)
+save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(eoc) v(vdd) v(xdut.xp) v(xdut.xn) v(xdut.ph2)
 tran 0.2n {stop}n 0 0.2n uic
 
 meas tran vsupply find v(vdd) at=150n
 let vth = vsupply / 2
-* the trailing zero keeps starts a vector when a run holds one conversion
-compose starts values {starts} 0
+let vstrobe = vsupply / 10
+* trailing zeros keep each list a vector when a run holds one conversion
+compose reads values {reads} 0
+compose cycles values {cycles} 0
+compose leads values {leads} 0
 let n = 0
 repeat {count}
-  let tstart = starts[n]
-  let tread = tstart + {read}e-9
+  let tread = reads[n]
   let code = 0
   let weight = 1
   foreach bit d0 d1 d2 d3 d4 d5 d6 d7
@@ -116,14 +131,29 @@ repeat {count}
   echo "code_{{$&n}} = $&code"
   echo "eoc_{{$&n}} = $&eocv"
 
-  * comparator input just before each strobe of cycles 6 to 13
+  * comparator input as PH2 passes a tenth of the supply in cycles 6 to 13, before the latch
+  * draws current
   let cycle = 6
   while cycle le 13
-    let tstrobe = tstart + cycle * 62.5e-9 + 31e-9
+    let tcycle = cycles[8 * n + cycle - 6]
+    let tstrobe = -1
+    meas tran tstrobe when v(xdut.ph2)=vstrobe rise=1 td=$&tcycle
+    if tstrobe le tcycle
+      echo "dclevels: no PH2 strobe after $&tcycle"
+      quit 1
+    end
     meas tran xp_level find v(xdut.xp) at=$&tstrobe
     meas tran xn_level find v(xdut.xn) at=$&tstrobe
     let x_input = xn_level - xp_level
     echo "strobe_{{$&n}}_{{$&cycle}} = $&x_input"
+    * a stretched cycle also gives the input at the time of a 16 MHz strobe
+    if leads[n] gt 0
+      let tearly = tstrobe - leads[n]
+      meas tran xp_level find v(xdut.xp) at=$&tearly
+      meas tran xn_level find v(xdut.xn) at=$&tearly
+      let x_input = xn_level - xp_level
+      echo "early_{{$&n}}_{{$&cycle}} = $&x_input"
+    end
     let cycle = cycle + 1
   end
   let n = n + 1
@@ -141,26 +171,64 @@ def level(code):
 
 
 def schedule(start, conversions):
-    """Start time of each conversion (ns) and the cycle-7 reset, if there is one."""
+    """Start of each conversion, the cycle-7 reset if there is one, and every clock cycle (ns).
+
+    Cycles are (rising edge, high time). The clock runs from 10 ns until two cycles after the last
+    conversion's code is read.
+    """
     starts, reset = [], None
     time = start["first"]
+    extra = {}
     for _, kind in conversions:
         if kind == "test after reset":
             time = reset_start + AFTER_RESET
         starts.append(time)
+        length = 16 * PERIOD
+        if kind == "stretched":
+            for cycle in DECISIONS:
+                extra[round(time + cycle * PERIOD + (cycle - 6) * STRETCH, 6)] = STRETCH
+            length += len(DECISIONS) * STRETCH
         if kind == "cut":
             reset_start = time
             reset = time + RESET_AT
-        time += 16 * PERIOD
-    return starts, reset
+        time += length
+    stop = starts[-1] + read_after(conversions[-1][1]) + 10
+    cycles, edge = [], 10.0
+    while edge < stop + 2 * PERIOD:
+        high = HIGH + extra.get(round(edge, 6), 0.0)
+        cycles.append((edge, high))
+        edge += PERIOD + (high - HIGH)
+    return starts, reset, cycles
+
+
+def read_after(kind):
+    """Time from a conversion's start to the middle of its EOC cycle."""
+    return READ_AFTER + (len(DECISIONS) * STRETCH if kind == "stretched" else 0.0)
+
+
+def decision_cycles(start, cycles):
+    """Rising edges of cycles 6 to 13 of the conversion that starts at START."""
+    edges = [edge for edge, _ in cycles]
+    first = min(range(len(edges)), key=lambda n: abs(edges[n] - start))
+    if abs(edges[first] - start) > 1e-6:
+        raise ValueError(f"no clock edge at {start} ns")
+    return [edges[first + cycle] for cycle in DECISIONS]
 
 
 def pwl(points):
     return " ".join(f"{time:g}n {value}" for time, value in points)
 
 
+def clock_points(cycles):
+    points = [(0, 0)]
+    for edge, high in cycles:
+        points += [(edge, 0), (edge + EDGE, "{vdd}"), (edge + EDGE + high, "{vdd}"),
+                   (edge + 2 * EDGE + high, 0)]
+    return points
+
+
 def deck(name, start, conversions):
-    starts, reset = schedule(start, conversions)
+    starts, reset, cycles = schedule(start, conversions)
     release = start["release"]
     reset_points = [(0, 0), (release, 0), (release + 0.2, "{vdd}")]
     if reset is not None:
@@ -176,7 +244,8 @@ def deck(name, start, conversions):
             test_points += [(rise, 0), (rise + 0.2, "{vdd}"), (begin + 500, "{vdd}"),
                             (begin + 500.2, 0)]
         if kind == "test after reset":
-            test_points += [(reset + RESET_LENGTH, 0), (reset + RESET_LENGTH + 0.2, "{vdd}")]
+            test_points += [(reset + RESET_LENGTH, 0), (reset + RESET_LENGTH + 0.2, "{vdd}"),
+                            (begin + 500, "{vdd}"), (begin + 500.2, 0)]
 
     # Test mode ignores the input, so the level stays as it was.
     plus, minus = [], []
@@ -192,17 +261,38 @@ def deck(name, start, conversions):
             minus += [(edge - 2, f"{{vcm-{previous / 2:g}}}"), (edge, f"{{vcm-{value / 2:g}}}")]
         previous = value
 
-    stop = starts[-1] + READ_AFTER + 10
+    reads = [begin + read_after(kind) for (_, kind), begin in zip(conversions, starts)]
+    decision = [edge for begin in starts for edge in decision_cycles(begin, cycles)]
+    stop = starts[-1] + read_after(conversions[-1][1]) + 10
     rail = ""
     if start["rail"]:
         rail = ".include benches/rail_start.spice\n"
-    return DECK.format(name=name, rail=rail, reset=pwl(reset_points), test=pwl(test_points), vip=pwl(plus),
-                       vin=pwl(minus), stop=f"{stop:g}", starts=" ".join(f"{s:g}e-9" for s in starts),
-                       count=len(starts), read=f"{READ_AFTER:g}")
+    return DECK.format(name=name, rail=rail, clock=pwl(clock_points(cycles)), reset=pwl(reset_points),
+                       test=pwl(test_points), vip=pwl(plus), vin=pwl(minus), stop=f"{stop:g}",
+                       reads=" ".join(f"{t:g}e-9" for t in reads),
+                       cycles=" ".join(f"{t:g}e-9" for t in decision),
+                       leads=" ".join(f"{STRETCH if kind == 'stretched' else 0:g}e-9" for _, kind in conversions),
+                       count=len(starts))
+
+
+def strobe_settling(early, late):
+    """Largest change of the comparator input over the stretch of a cycle, in LSB at the comparator.
+
+    EARLY holds XN - XP at the time of each 16 MHz strobe of cycles 6 to 13, LATE at the strobe of
+    the stretched cycle. Each step moves the settled input by its weight S_k, and one LSB at the
+    comparator is (S_1 + ... + S_7 + S_7) / 128, as for the mid-scale step.
+    """
+    if len(early) != len(late):
+        raise ValueError("the two lists have different numbers of strobes")
+    steps = [abs(after - before) for before, after in zip(late, late[1:])]
+    total = sum(steps) + steps[-1]
+    if not total > 0:
+        raise ValueError("the stretched conversion never moved the comparator input")
+    return max(abs(a - b) for a, b in zip(early, late)) / (total / 128)
 
 
 def figures(texts):
-    """Codes against their levels, test-mode codes and the mid-scale step, from the runs' logs."""
+    """Codes against their levels, test-mode codes, the mid-scale step and the settling at the strobes."""
     worst, missing, result = 0, 0, {}
     for name, (_, conversions) in RUNS.items():
         names = [f"code_{n}" for n in range(len(conversions))] + [f"eoc_{n}" for n in range(len(conversions))]
@@ -224,9 +314,14 @@ def figures(texts):
             if kind == "test after reset":
                 # without EOC the code is stale, and -1 stands for it, outside every code row
                 result["reset_code"] = read if valid else -1
+            if kind == "stretched":
+                result["stretched_code"] = read if valid else -1
     result["reset_shift"] = 255
     if result["reset_code"] >= 0 and result["testmode_code"] >= 0:
         result["reset_shift"] = result["reset_code"] - result["testmode_code"]
+    run, conversion = SETTLED
+    result["strobe_settle_lsb"] = strobe_settling(midstep.read_strobes(texts[run], conversion, "early"),
+                                                  midstep.read_strobes(texts[run], conversion))
     result["eoc_missing"] = missing
     result["max_error_lsb"] = worst
     return result

@@ -3,20 +3,20 @@
 import re
 
 STEPS = 7
-STROBE = re.compile(r"^strobe_(\d+)_(\d+) = (\S+)$")
+VALUE = re.compile(r"^([a-z]+)_(\d+)_(\d+) = (\S+)$")
 
 
-def read_strobes(text, conversion):
-    """Comparator input XN - XP before the strobes of cycles 6 to 13 of one conversion."""
+def read_strobes(text, conversion, name="strobe"):
+    """Comparator input XN - XP at the strobes of cycles 6 to 13 of one conversion."""
     values = {}
     for line in text.splitlines():
-        match = STROBE.match(line.strip())
-        if match and int(match.group(1)) == conversion:
-            values[int(match.group(2))] = float(match.group(3))
+        match = VALUE.match(line.strip())
+        if match and match.group(1) == name and int(match.group(2)) == conversion:
+            values[int(match.group(3))] = float(match.group(4))
     cycles = range(6, 6 + STEPS + 1)
     missing = [cycle for cycle in cycles if cycle not in values]
     if missing:
-        raise ValueError(f"conversion {conversion} has no strobe value for cycles {missing}")
+        raise ValueError(f"conversion {conversion} has no {name} value for cycles {missing}")
     return [values[cycle] for cycle in cycles]
 
 

@@ -12,6 +12,8 @@ rail and at every PMOS well that sits on no supply (a bootstrapped node), grows 
 devices whose source or well sits in it (their drain and source join it) and through MIM
 capacitors (the other plate joins it), and never takes in a supply. A device with any terminal in
 the domain is flagged, and so is every device of an instance given as a boost block.
+Thick-oxide devices (sg13_hv, rated for 3.3 V) grow the domain like any other but are left out
+of the list, because no node of the converter comes near their rating.
 
     python3 oxide_devices.py DECK CELLS_FILE OUTPUT RAIL SUPPLIES BOOST_BLOCKS INSTANCE...
 
@@ -34,8 +36,9 @@ class NetlistError(Exception):
 
 
 class Device:
-    def __init__(self, name, drain, gate, source, bulk, pmos):
+    def __init__(self, name, drain, gate, source, bulk, pmos, thick=False):
         self.name, self.drain, self.gate, self.source, self.bulk, self.pmos = name, drain, gate, source, bulk, pmos
+        self.thick = thick
         self.boost = False
 
     def terminals(self):
@@ -134,7 +137,8 @@ def flatten(subckts, path, cell, mapping, devices, capacitors):
             if len(nodes) != 4:
                 raise NetlistError(f"{path}.{name}: a MOS device needs 4 nodes, not {len(nodes)}")
             drain, gate, source, bulk = (node(n) for n in nodes)
-            devices.append(Device(f"{path}.{name}", drain, gate, source, bulk, mos.group(2) == "p"))
+            devices.append(Device(f"{path}.{name}", drain, gate, source, bulk, mos.group(2) == "p",
+                                  mos.group(1) == "hv"))
         elif CAP_MODEL.match(model):
             if len(nodes) != 2:
                 raise NetlistError(f"{path}.{name}: a MIM capacitor needs 2 nodes, not {len(nodes)}")
@@ -202,7 +206,7 @@ def devices_under(deck_text, cells_text, instance_names, rail="vb", supplies=(),
     for device in devices:
         device.boost = device.name in whole or bool(
             {device.drain, device.gate, device.source, device.bulk} & domain)
-    return devices
+    return [device for device in devices if not device.thick]
 
 
 def ngspice_script(devices, ground):

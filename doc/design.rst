@@ -123,16 +123,31 @@ on-resistance is set by its gate drive. At ss, 1.08 V and -40 C a 0.5 um NMOS wi
 and its channel at VCM has about 24 kOhm um, so a 3 kOhm switch would be 8 um wide. With its gate
 lifted by VDD - 0.4 V above the channel it needs about 1.5 um. Every switch that carries a share,
 a reset, the VCM hold of the lower plates, the lower-plate charge of capacitor 1, the gain
-capacitor or the top-plate reset is therefore a bootstrapped NMOS with L = 0.5 um. The comparator-
-node switches and the crossbars only carry the current of C_X and stay small transmission gates,
-sized for equal N and P channel charge at VCM so that their injection cancels.
+capacitor or the top-plate reset is therefore a bootstrapped NMOS with L = 0.5 um.
+
+The comparator-node switches and the crossbars only carry the current of C_X and stay small
+transmission gates, but they are in series. At step k the charge of C_X reaches the comparator
+node through the bank switch, k crossbars and the sampling capacitor's bottom-plate flip, with a
+lower plate of about 65 fF hanging on every node between them. Near mid-rail at slow_cold both
+devices of a gate driven from VDD sit near threshold, and a 1/2 um gate at L = 0.5 um reaches
+17 kOhm at 0.6 V. Their NMOS gates are therefore driven to VB instead of VDD. Each of these
+controls (CE0, CSk, CXk, XSk, XXk) ends in a thick-oxide inverter on VB, driven by the control's
+own VDD inverter. With its input at VDD that inverter's PMOS has only VREFN across its gate and
+stays off, so no level shifter is needed, and the thick oxide takes the full VB. A gate at VB is
+within VDD of a channel anywhere from VREFN to VREFP, as for the reset switches. The crossbars are
+1.3/2.6 um and the bank switches and CE0 1/2 um, all at L = 0.35 um. With the NMOS boosted a
+1/2 um gate peaks near 0.75 V, where the PMOS carries most of the current, at 6.3 kOhm for
+L = 0.5 um and 5.5 kOhm for L = 0.35 um, for the same junction. The crossbars' width is what
+the lower plates' budget leaves at fast_hot, and ``strobe_settling`` in ``dclevels`` checks the
+settling at every strobe of a conversion.
 
 No gate may be more than VDD from either terminal of its device, also in the first nanoseconds
 after a reset switch closes on a plate at 0.2 or 1.0 V while its other side is at VCM.
 
-The events bench checks this on every device of every block over a conversion, gate to drain,
-to source and to bulk, and checks the drain-source voltage of every conducting device in the
-boost domain. Fast control edges are a hazard here. A delay inverter with long channels dumps its
+The events bench checks this on every thin-oxide device of every block over a conversion, gate
+to drain, to source and to bulk, and checks the drain-source voltage of every conducting device
+in the boost domain. The thick-oxide inverters that drive gates to VB are rated for 3.3 V and are
+left out of that check. Fast control edges are a hazard here. A delay inverter with long channels dumps its
 channel charge onto its light output when a 100 ps edge turns it off, so the delay stages of the
 switch controls (share, gain capacitor, the TOP and HL1 pull-downs and TRK) are short-channel
 inverters whose delay comes from a 4 um MIM on their output, as in the phase generator.

@@ -916,3 +916,77 @@ longer existed once the rule was mended. Only a MIM on a plate now joins the arr
 and gain-setting capacitors, whose sizes are parameters, and the test of the sorting holds a delay
 stage and its load in the driver leaf. ``scripts/check_split.py`` could not see this, because it
 compares flattened devices and nets, which the wrong sorting kept.
+
+Comparator nodes not settled at the strobe at slow_cold
+-------------------------------------------------------
+
+At slow_cold the level at the centre of code 109, converted first after power-up, read 112, and
+the level of code 146 after it read 143. XN - XP as PH2 rose showed the first two steps still
+moving at their strobes (step 1 at 378 of 385 mV, step 2 at 177 of 191 mV), and the fourth
+decision was taken on -1.7 mV where the settled input was -9.5 mV. At step k the charge of C_X
+reaches the comparator node through the bank switch, k crossbars and the bottom-plate flip in
+series, and the 1/2 um transmission gates at L = 0.5 um have both devices near threshold at
+mid-rail (17 kOhm at 0.6 V). The eight levels of ``dc_levels`` leave no small residue right after
+a large step, ``x_settle`` reads only the last strobe, and the strobe values were read 31 ns into
+the cycle, 8 ns before PH2 rises at slow_cold, so none of them showed it.
+
+``dclevels`` now converts 109 and 146 first after power-up at every corner, reads every strobe as
+PH2 passes a tenth of the supply, and converts 109 once more with the high phase of each decision
+cycle 31.25 ns longer. ``strobe_settling`` is the largest change of XN - XP in that conversion from
+the time of a 16 MHz strobe to the stretched strobe. A first form compared the 16 MHz conversion
+with the stretched one strobe by strobe. It also read the one-cycle shares (SH6, SH7), which
+settle with a time constant of about 16 ns at slow_cold and leave about 0.4 mV that
+``share_settling`` already holds, and it lost its reference where the two conversions decided
+differently on a residue near zero (the seventh residue of 109 is 0.01 mV once settled).
+
+The NMOS gates of the bank, CE0 and the crossbars now swing from VSS to VB through a thick-oxide
+inverter on VB. Settle runs at slow_cold (the stretched conversion of 109 alone, each on its own
+with the corner's models, outside sign-off) chose the sizes:
+
+==========================================  ===================  =======================
+Crossbars; bank and CE0 (um, NMOS/PMOS, L)  ``strobe_settling``  Lower plate 1, fast_hot
+==========================================  ===================  =======================
+1/2, 0.5; 1/2, 0.5, gates at VDD            1.32 LSB             0.130 % of C
+1/2, 0.5; 1/2, 0.5                          0.179 LSB            0.130 %
+1/3, 0.5; 1/2, 0.5                          0.134 LSB            0.144 %
+1.4/2.8, 0.5; 1/2, 0.5                      0.072 LSB            0.148 %
+1/2, 0.35; 1/2, 0.35                        0.128 LSB            0.130 %
+1/2, 0.5; 2/4, 0.5                          0.198 LSB            0.130 %
+1.2/2.4, 0.35; 1/2, 0.35                    0.076 LSB            0.139 %
+1.3/2.6, 0.35; 1/2, 0.35 (built)            0.059 LSB            0.144 %
+1.4/2.8, 0.35; 1/2, 0.35                    0.047 LSB            0.148 %
+2/4, 0.5; 2/4, 0.5                          0.024 LSB            0.177 %
+==========================================  ===================  =======================
+
+With the NMOS boosted, what was left was an ordinary RC tail. On the XN side of step 4 of 109 the
+nodes sit between 0.58 and 0.74 V, where the PMOS carries most of the current, and the tail had a
+time constant of about 8 ns against 6 ns on the XP side. The same charge passed through every
+capacitor of the stack, and XN took it, so the current went into C_X and not into the preamp. The
+latch's reset lifts both preamp outputs by about 0.5 V and both comparator nodes by 34 mV while
+they float, but a bench of the comparator alone behind 10 and 25 kOhm read the same tail with
+the latch clocked and held in reset. Wider bank switches only added to C_X. The crossbars are
+held to 1.3/2.6 um by the lower plate of capacitor 1, whose hold switch is the widest.
+
+Two rows moved with the boost. ``hold_leakage`` at fast_hot went from 0.20 to 0.27 LSB: with the
+same sizes and the gates at VDD the leakage bench read 0.20, at L = 0.5 um with the boost 0.28,
+so it is the gate current of the boosted NMOS devices on the stack, which grows with their gate
+area. The upper plates carry the wider crossbars' sources (0.30 % of C at fast_hot against 0.28).
+
+The mid-scale step moved too. Read as PH2 rises it was -0.23, -0.22 and -0.25 LSB at tt,
+slow_cold and fast_hot with the 10.7 um trim, and test-mode conversions at other trims (the
+``test`` run alone, outside sign-off) gave:
+
+=========  ======  =========  ========
+Trim (um)  tt      slow_cold  fast_hot
+=========  ======  =========  ========
+10.0       -0.45   -0.44      -0.46
+10.3       -0.36   -0.35      -0.37
+10.7       -0.23   -0.22      -0.25
+11.1       -0.10   -0.09      -0.13
+11.4       -0.00   +0.01      -0.03
+=========  ======  =========  ========
+
+A larger trim makes the first step larger against the later ones, as the charge model has it. The
+slope of -0.32 LSB per um that chose 10.7 um came from strobe values read 31 ns into the cycle,
+where a larger C_X had simply settled less of the first step. The trim is now 11.4 um, 0.1 um
+below the sizing table's own choice.

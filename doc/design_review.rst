@@ -341,3 +341,9 @@ DAC balance, the switch charge at insertion, the oxide margin, three benches and
        carries the whole DAC since the split, which costs about as much again.
      - The profile and the check of the cut at every corner in ``doc/design_notes.rst``;
        README's CPU table from the CI run; ``ci-time`` on the pending list.
+   * - 36
+     - Code 109, first after power-up, read 112 at slow_cold: comparator nodes unsettled at the
+       strobe through 1/2 um gates.
+     - blocks ``dc_levels``
+     - Bank, CE0 and crossbar NMOS gates at VB; crossbars 1.3/2.6 um.
+     - ``dclevels`` levels 109 and 146; ``strobe_settling``.

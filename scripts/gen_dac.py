@@ -7,9 +7,10 @@ from pathlib import Path
 
 NETLIST = Path(__file__).resolve().parent.parent / "netlist"
 
-# The gain capacitor is from the table of scripts/size_dac.py. The trim is 0.6 um below the
-# table's choice, where the transistor mid-scale step holds at every corner (doc/sizing.rst).
-CXTRIM_W = 10.7
+# The trim centres the transistor mid-scale step at every corner, 0.1 um below the choice of
+# scripts/size_dac.py. The gain capacitor stays at 15.3 um, where the levels of codes 8 and 248 sit
+# within 0.1 and 0.45 LSB of their code centres in transistors at every corner (doc/sizing.rst).
+CXTRIM_W = 11.4
 CG_W = 15.3
 
 STEPS = 8
@@ -38,9 +39,9 @@ SHARE = dict(w=2.0, l=0.5)
 GAIN = dict(w=1.0, l=0.5)
 CHARGE_REFP = dict(w=8.0, l=0.13)
 CHARGE_REFN = dict(w=6.0, l=0.13)
-CROSS = dict(wn=1.0, wp=2.0, l=0.5)
-CNODE = dict(wn=1.0, wp=2.0, l=0.5)
-CE0 = dict(wn=1.0, wp=2.0, l=0.5)
+CROSS = dict(wn=1.3, wp=2.6, l=0.35)
+CNODE = dict(wn=1.0, wp=2.0, l=0.35)
+CE0 = dict(wn=1.0, wp=2.0, l=0.35)
 NODE_RESET = dict(wn=0.5, wp=1.0, l=0.5)
 TRACK = dict(wn=8.0, wp=16.0, l=0.5)
 FLIP = dict(wn=8.0, wp=16.0, l=0.5)
@@ -50,6 +51,8 @@ BOOST_CAP_W = 10.0
 # 0.4 V past the rail at fast_hot, which put the next gate 1.7 V from its drain.
 DELAY = dict(wn=0.3, wp=0.6, l=0.3)
 DELAY_LOAD_W = 4.0
+# shortest channel of the thick-oxide devices
+HV_L = 0.45
 
 # gate capacitance of an on device, overlaps included (fF per um2 of W*L)
 GATE_FF_PER_UM2 = 10.5
@@ -83,13 +86,13 @@ class Netlist:
         entry[0] += w * l * GATE_FF_PER_UM2
         entry[1] += 1
 
-    def nmos(self, name, drain, gate, source, w, l, ng=1):
-        self.add(f"XM{name} {drain} {gate} {source} VSS sg13_lv_nmos w={fmt(w)} l={fmt(l)} ng={ng}")
+    def nmos(self, name, drain, gate, source, w, l, ng=1, oxide="lv"):
+        self.add(f"XM{name} {drain} {gate} {source} VSS sg13_{oxide}_nmos w={fmt(w)} l={fmt(l)} ng={ng}")
         self._gate(gate, w, l)
         self.devices += 1
 
-    def pmos(self, name, drain, gate, source, w, l, bulk="VDD", ng=1):
-        self.add(f"XM{name} {drain} {gate} {source} {bulk} sg13_lv_pmos w={fmt(w)} l={fmt(l)} ng={ng}")
+    def pmos(self, name, drain, gate, source, w, l, bulk="VDD", ng=1, oxide="lv"):
+        self.add(f"XM{name} {drain} {gate} {source} {bulk} sg13_{oxide}_pmos w={fmt(w)} l={fmt(l)} ng={ng}")
         self._gate(gate, w, l)
         self.devices += 1
 
@@ -101,20 +104,20 @@ class Netlist:
     def capacitor(self, name, plus, minus, w):
         self.add(f"XC{name} {plus} {minus} cap_cmim w={fmt(w)} l={fmt(w)}")
 
-    def inverter(self, name, out, inp, wn, wp, l=0.13, high="VDD", low="VSS", bulk_p=None):
-        self.nmos(f"{name}N", out, inp, low, wn, l)
-        self.pmos(f"{name}P", out, inp, high, wp, l, bulk=bulk_p or high)
+    def inverter(self, name, out, inp, wn, wp, l=0.13, high="VDD", low="VSS", bulk_p=None, oxide="lv"):
+        self.nmos(f"{name}N", out, inp, low, wn, l, oxide=oxide)
+        self.pmos(f"{name}P", out, inp, high, wp, l, bulk=bulk_p or high, oxide=oxide)
 
     def delay_stage(self, name, out, inp, size=DELAY):
         self.inverter(name, out, inp, size["wn"], size["wp"], l=size["l"])
         self.capacitor(f"{name}L", out, "VSS", DELAY_LOAD_W)
 
 
-def logic_driver(net, control, source=None):
-    """Two VDD inverters: CTRL_L on the PMOS gates, CTRL_H on the NMOS gates.
+def logic_driver(net, control, source=None, boost=False):
+    """Two inverters: CTRL_L on the PMOS gates, CTRL_H on the NMOS gates.
 
     The devices that open the switches are twice as wide as those that close them, which keeps
-    the break-before-make gap.
+    the break-before-make gap. With BOOST, CTRL_H swings from VSS to VB (see boosted_nmos_gate).
     """
     low, high = f"{control}_L", f"{control}_H"
     load_high = net.loads.get(high, [0.0, 0])
@@ -127,12 +130,29 @@ def logic_driver(net, control, source=None):
     net.comment(f"{control} driver, {load_low[0] + wire_low + input2:.0f} fF on {low} and "
                 f"{load_high[0] + wire_high:.0f} fF on {high}")
     net.inverter(f"{control}_D1", low, source or control, max(0.5, wn1 / 2), 2 * wn1)
-    net.inverter(f"{control}_D2", high, low, wn2, wn2)
+    if boost:
+        boosted_nmos_gate(net, control, high, low, wn2)
+    else:
+        net.inverter(f"{control}_D2", high, low, wn2, wn2)
     if load_low[1]:
         net.add(f"Cw_{low} {low} VSS {wire_low:g}f")
     if load_high[1]:
         net.add(f"Cw_{high} {high} VSS {wire_high:g}f")
     net.add()
+
+
+def boosted_nmos_gate(net, control, high, low, wn):
+    """CTRL_H from VSS to VB, by a thick-oxide inverter on VB driven from CTRL_L.
+
+    The comparator-node bank and the crossbars carry C_X through up to eight transmission gates in
+    series while the stack settles. Near mid-rail at slow_cold both devices of a gate driven from
+    VDD sit near threshold, and a 1/2 um gate at L = 0.5 um reaches 17 kOhm at 0.6 V. With the
+    NMOS gate at VB the same gate peaks at 6.3 kOhm near 0.75 V, for no more junction on the
+    plates. The 0.2 V that VB stands above VDD keeps the thick-oxide PMOS off while CTRL_L is at
+    VDD, so no level shifter is needed, and a thin-oxide pair here would see VB across its oxide.
+    On the plates the NMOS gate stays within VDD of a channel between VREFN and VREFP.
+    """
+    net.inverter(f"{control}_D2", high, low, 2 * wn, 2 * wn, l=HV_L, high="VB", oxide="hv")
 
 
 def slow_nand(net, name, out, first, second):
@@ -400,8 +420,9 @@ def build_ladder():
         share_switch(net, f"SH{k}_B", upper("B", k), upper("B", k + 1), f"SH{k}", SHARE)
     net.add()
 
-    net.comment("lower-plate crossbars, 1/2 um: they carry only C_X current, and two of them load each")
-    net.comment("lower plate and each upper plate")
+    net.comment("lower-plate crossbars, 1.3/2.6 um at L = 0.35 um with the NMOS gate at VB: step k settles")
+    net.comment("C_X through k of them, and two of them load each lower plate, which leaves 0.15 % of C")
+    net.comment("at fast_hot as the limit on their width")
     for k in range(1, STEPS):
         for polarity in POLARITIES:
             giver = ("SP" if polarity == "A" else "SN") if k == 1 else upper(polarity, k - 1)
@@ -413,7 +434,7 @@ def build_ladder():
     net.add()
     logic_driver(net, "CHG")
     for control in [f"XS{k}" for k in range(1, STEPS)] + [f"XX{k}" for k in range(1, STEPS)]:
-        logic_driver(net, control)
+        logic_driver(net, control, boost=True)
     for control in ["RST"] + [f"HL{k}" for k in range(1, STEPS + 1)]:
         load = net.loads.get(f"{control}_V", [0.0, 0])
         boosted_driver(net, control, load[0], load[1], off_vss=control in OFF_VSS)
@@ -476,8 +497,8 @@ def build_sampler():
     net.transmission_gate("CE0_N", "SN", "XN", "CE0", CE0)
     net.add()
 
-    net.comment("comparator-node bank, two switches per upper plate, 1/2 um because fourteen of them")
-    net.comment("load each comparator node")
+    net.comment("comparator-node bank, two switches per upper plate, 1/2 um at L = 0.35 um with the NMOS")
+    net.comment("gate at VB; small because fourteen of them load each comparator node")
     for k in range(1, STEPS):
         net.transmission_gate(f"CS{k}_A", upper("A", k), "XP", f"CS{k}", CNODE)
         net.transmission_gate(f"CS{k}_B", upper("B", k), "XN", f"CS{k}", CNODE)
@@ -494,8 +515,9 @@ def build_sampler():
     for stage in range(1, 5):
         net.delay_stage(f"TRK_S{stage}", f"TRK_{stage}", f"TRK_{stage - 1}" if stage > 1 else "TRK")
     logic_driver(net, "TRK", source="TRK_4")
-    for control in ["FLP", "CE0"] + [f"CS{k}" for k in range(1, STEPS)] + [f"CX{k}" for k in range(1, STEPS)]:
-        logic_driver(net, control)
+    logic_driver(net, "FLP")
+    for control in ["CE0"] + [f"CS{k}" for k in range(1, STEPS)] + [f"CX{k}" for k in range(1, STEPS)]:
+        logic_driver(net, control, boost=True)
 
     ports = ["VDD", "VSS", "VB", "VREFN", "VIP", "VIN", "VCM", "XP", "XN", "SP", "SN"]
     ports += [upper(p, k) for p in POLARITIES for k in range(1, STEPS)]

@@ -154,3 +154,11 @@ def test_command_line_without_instances_fails(tmp_path):
     status, output = command(tmp_path, CASES / "oxide_cells.spice")
     assert status == 2
     assert not output.exists()
+
+
+def test_thick_oxide_devices_grow_the_domain_but_are_not_listed():
+    devices = listing(["xthick"])
+    assert [device.name for device in devices] == ["xthick.xmtg"]
+    # the gate that the thick-oxide PMOS lifts to VB puts the switch in the boost domain
+    assert devices[0].boost
+    assert devices[0].gate == "xthick.gate"

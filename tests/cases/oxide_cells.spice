@@ -26,3 +26,9 @@ XCB N P cap_cmim w=10u l=10u
 XMF N G PLATE VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 XMU Z CTL VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 .ends plate_boot
+
+.subckt thick_driver VDD VSS VB IN PLATE OTHER
+XMDP GATE IN VB VB sg13_hv_pmos w=1u l=0.45u ng=1
+XMDN GATE IN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMTG PLATE GATE OTHER VSS sg13_lv_nmos w=1u l=0.5u ng=2
+.ends thick_driver

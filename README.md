@@ -42,7 +42,7 @@ figure here comes from an extracted layout, and the converter is not signed off.
 | `dac` | `netlist/dac.spice` (typed out by `scripts/gen_dac.py`) | the DAC level, the three leaves below with the ports of sampler and ladder together |
 | `dac_array` | `netlist/dac_array.spice` (typed out) | the 72 cap_cmim units of C_S and the eight reference capacitors of both polarities, 38 dummy units, C_X trim, gain-setting capacitor, estimated plate loads |
 | `dac_switches` | `netlist/dac_switches.spice` (typed out) | every pass device with a terminal on a plate or a comparator node: input gates, top reset, bottom flip, comparator-node bank, bootstrapped reset, hold, share and gain switches, reference charge, lower-plate crossbars |
-| `dac_drivers` | `netlist/dac_drivers.spice` (typed out) | logic drivers, delay stages on MIM loads, level shifters, bootstrap circuits and their boost capacitors |
+| `dac_drivers` | `netlist/dac_drivers.spice` (typed out) | logic drivers, thick-oxide inverters that drive the bank and crossbar NMOS gates to VB, delay stages on MIM loads, level shifters, bootstrap circuits and their boost capacitors |
 | `boost_pump` | `netlist/boost_pump.spice` | gate rail VB = VDD + VREFN for the switches with one side on VCM |
 | `preamp` | `netlist/preamp.spice` | 12/1 um NMOS pair, rppd loads, mirrored tail, output clamps, NMOS neutralisation |
 | `strongarm` | `netlist/strongarm.spice` | StrongARM latch, 6/1 um pair |
