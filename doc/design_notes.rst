@@ -990,3 +990,10 @@ A larger trim makes the first step larger against the later ones, as the charge 
 slope of -0.32 LSB per um that chose 10.7 um came from strobe values read 31 ns into the cycle,
 where a larger C_X had simply settled less of the first step. The trim is now 11.4 um, 0.1 um
 below the sizing table's own choice.
+
+In the CI run of 79b2457, on these sizes and the 11.4 um trim, ``strobe_settling`` reads 0.004,
+0.073 and 0.008 LSB at tt, slow_cold and fast_hot (the larger C_X took slow_cold from 0.059 to
+0.073), ``x_settle`` 0.024 LSB at slow_cold, and every level is within one code at every corner,
+with 109 and 146 exact. The events bench at fast_hot in the same run lists 88 thin-oxide devices
+over VDD + 50 mV, as on commit 2e0aff1, and none of them is a boosted bank, CE0 or crossbar
+device; the oxide figure stays at 1.575 V on the preamp pair.

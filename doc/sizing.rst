@@ -205,13 +205,13 @@ prints the model's figure for the same quantity at the shipped pair, on the end-
 the gain error stays out of it as in the transistor figure. A positive figure means a first step
 larger than the sum of the later ones.
 
-==========  ===========  ==================================  ===================
-Corner      Model (LSB)  Transistors, CI run of @CI@ (LSB)  Transistors - model
-==========  ===========  ==================================  ===================
-tt          +0.29        @TT@                                @DTT@
-slow_cold   +0.32        @SC@                                @DSC@
-fast_hot    +0.33        @FH@                                @DFH@
-==========  ===========  ==================================  ===================
+=========  ===========  ====================================  ===================
+Corner     Model (LSB)  Transistors, CI run of 79b2457 (LSB)  Transistors - model
+=========  ===========  ====================================  ===================
+tt         +0.29        -0.00                                 -0.30
+slow_cold  +0.32        +0.01                                 -0.32
+fast_hot   +0.33        -0.03                                 -0.35
+=========  ===========  ====================================  ===================
 
 The model puts the first step about 0.3 LSB larger than the transistors at every corner, so the
 trim is taken from the transistors. Test-mode conversions at trims from 10.0 to 11.4 um (the

@@ -71,25 +71,26 @@ the converter and checks that the split kept every device on the same nets with 
 
 Figures are from the schematic with estimated plate and wire loads; none comes from the model or
 from an extracted layout. They are from the run of `bash .ci/run` on a clean clone of commit
-a22eb85 on 2026-12-26 (HOME empty, 52 minutes on 8 cores, SIGNOFF OPEN with every failing item on
+79b2457 on 2026-12-26 (HOME empty, 59 minutes on 8 cores, SIGNOFF OPEN with every failing item on
 the pending list). A row marked open is on the pending list.
 
 | Row | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| `dc_levels_typical`: largest error of eight DC levels | 1 LSB | 1 | | | met |
+| `dc_levels_typical`: largest error of the DC levels | 1 LSB | 1 | | | met |
 | `dc_levels` | 1 LSB | 1 | 1 | 1 | met |
 | `testmode_code` | 127 to 128 | 127 | 128 | 127 | met |
-| `offset_3sigma`: mean -/+ 3 sigma, 20 samples | 9.4 mV | -4.5 / +6.7 | -4.3 / +6.5 | -5.1 / +7.5 | met |
-| `supply_power`: analog run plus kit-cell sequencer run | 160 uW | 75.3 | | | met |
+| `offset_3sigma`: mean -/+ 3 sigma, 20 samples | 9.4 mV | -4.5 / +6.8 | -4.3 / +6.5 | -5.1 / +7.5 | met |
+| `supply_power`: analog run plus kit-cell sequencer run | 160 uW | 75.4 | | | met |
 | `power_codes` | 1 LSB | 1 (101 for 100) | | | met |
 | `logic_bench`, `logic_reset` | 0 | 0, 0 | | | met |
 | `dnl`, `missing_codes`, `enob`, `model_agreement` | | | | | open, model bench not built |
 | `flow_routing`, `flow_setup_slack`, `flow_hold_slack` | | | | | open, flow not run |
 
-The DC levels read at tt 8 40 73 105 150 184 216 248, at slow_cold 7 39 71 103 150 184 216 248
-and at fast_hot 8 40 73 105 149 184 216 248, for levels at the centres of codes 8, 40, 72, 104,
-150, 184, 216 and 248. Level 150 at fast_hot sits on the edge of its code (0.08 LSB of residue
-at its seventh decision), and read 150 in the CI run of ca3f5bf.
+The DC levels read 8 40 72 105 149 184 216 248 at all three corners, for levels at the centres of
+codes 8, 40, 72, 104, 150, 184, 216 and 248, and the levels of codes 109 and 146, converted first
+after power-up, read 109 and 146 at every corner. Before the bank and crossbar gates were boosted,
+109 and 146 read 112 and 143 at slow_cold, because the comparator nodes had not settled at the
+strobe (`doc/design_notes.rst`).
 
 The offset is carried by the preamp pair (a breakdown by block is in `doc/design_notes.rst`):
 its sigma is 1.8 to 2.1 mV over the corners, against 1.8 mV expected from the kit's mismatch of
@@ -107,16 +108,17 @@ Rows of our own:
 
 | Row | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| `mid_scale_step`: DNL of codes 127 and 128 | 0.5 LSB | -0.18 | -0.12 | -0.20 | met |
+| `mid_scale_step`: DNL of codes 127 and 128, read as PH2 rises | 0.5 LSB | -0.004 | +0.008 | -0.030 | met |
+| `strobe_settling`: change of XN - XP over a stretched cycle, every strobe of code 109 | 0.1 LSB | 0.004 | 0.073 | 0.008 | met |
 | `midconversion_reset`, `_shift` | 127 to 128, 1 code | 127, 0 | 128, 0 | 128, 1 | met |
-| `lower_plate_load`, beyond the MIM's own metal | 0.15 % of C | 0.12 | 0.11 | 0.13 | met |
-| `upper_plate_load` | 0.2 % of C | 0.26 | 0.24 | 0.28 | open |
+| `lower_plate_load`, beyond the MIM's own metal | 0.15 % of C | 0.131 | 0.120 | 0.144 | met |
+| `upper_plate_load` | 0.2 % of C | 0.28 | 0.26 | 0.30 | open |
 | `share_switch`, worst over 0.2 to 1.0 V | 3 kOhm | | 1.19 | | met |
-| `reset_switch` | 3 kOhm | | 6.95 | | open |
+| `reset_switch` | 3 kOhm | | 7.23 | | open |
 | `share_settling`: A - B against half its giver's | 0.25 LSB | 0.032 | 0.064 | 0.044 | met |
 | `stack_common_mode` at the comparator nodes | 38.9 mV | 20.2 | 15.9 | 27.0 | met |
 | `reset_settling` | 0.25 LSB | 0.22 | 0.16 | 0.32 | open |
-| `hold_leakage`, droop over one conversion | 0.1 LSB | 0.005 | 0.0006 | 0.20 | open |
+| `hold_leakage`, droop over one conversion | 0.1 LSB | 0.010 | 0.001 | 0.27 | open |
 | `preamp_gain` | at least 5 | 6.81 | 7.13 | 5.69 | met |
 | `comparator_cx_shift` | 6.4 fF | -4.0 | 4.6 | -4.5 | met |
 | `phase_gap`, `phase_gap_slow` | 0.4 ns, 1 ns | 2.68 | 3.77 | 2.32 | met |
@@ -124,58 +126,63 @@ Rows of our own:
 | `control_delay_overshoot`: delay nodes of the switch controls | 0.1 V | 0.043 | 0.031 | 0.061 | met |
 | `bank_wiring` | 0 switches | 0 | | | met |
 | `dac_step_direction` | 0 steps | 0 | | | met |
-| `plate_reset` | 10 mV | 102 | 70 | 140 | open |
-| `injection_ab` | 0.1 LSB | 0.15 | 0.05 | 0.33 | open |
-| `oxide`: every device of every block | 1.32 V | | | 1.57 | open |
+| `plate_reset` | 10 mV | 99 | 68 | 137 | open |
+| `injection_ab` | 0.1 LSB | 0.15 | 0.06 | 0.33 | open |
+| `oxide`: every thin-oxide device of every block | 1.32 V | | | 1.57 | open |
 | `boost_drain_source` | 1.32 V | | | 1.48 | open |
-| `x_settle` | 0.1 LSB | | 0.118 | | open |
+| `x_settle`: last strobe only | 0.1 LSB | | 0.024 | | met |
 | `top_gap` | 0.1 ns | 1.72 | 2.59 | 1.30 | met |
 | `sequencer_break_make`, `sequencer_late_makes` | 0.2 ns, 0 | 5.51, 0 | 7.95, 0 | 4.62, 0 | met |
 
-The oxide row now reads every device of the pump, the DAC, the preamp, both latches and the phase
-generator, gate to bulk included. Its worst device at fast_hot is the preamp pair, whose outputs
-the StrongARM's reset lifts to 2.1 V; the boost domain alone reads 1.41 V
+The oxide row reads every thin-oxide device of the pump, the DAC, the preamp, both latches and the
+phase generator, gate to bulk included. The thick-oxide inverters that drive the bank and crossbar
+gates to VB are rated for 3.3 V and are left out. Its worst device at fast_hot is the preamp pair,
+whose outputs the StrongARM's reset lifts to 2.1 V; the boost domain alone reads 1.41 V
 (`doc/design_notes.rst` lists every device over VDD + 50 mV).
 
-The sizing table (`doc/sizing.rst`, model, no mismatch, run again on the split cells) gives the
-shipped C_X trim of 10.7 um and gain-setting capacitor of 15.3 um a DNL of 0.529, 0.465 and 0.538
-LSB at tt, slow_cold and fast_hot. The model's mid-scale step differs from the transistors' by
-0.26 to 0.31 LSB at every corner, so its own choice (11.4 and 15.2 um, 0.443 LSB) is not taken
-until the model agrees with the transistors step by step.
+The C_X trim of 11.4 um centres the transistor mid-scale step at every corner, and the
+gain-setting capacitor stays at 15.3 um. The sizing table (`doc/sizing.rst`, model, no mismatch,
+run on the present cells) gives that pair a DNL of 0.434, 0.404 and 0.457 LSB at tt, slow_cold and
+fast_hot. The model's mid-scale step differs from the transistors' by 0.30 to 0.35 LSB at every
+corner, so its own choice (11.5 and 14.7 um, 0.453 LSB) is not taken until the model agrees with
+the transistors step by step.
 
 ## CPU time
 
 `make test` runs a small monitor beside the sign-off run (`scripts/cpu_monitor.py`). It reads
 the CPU time of every ngspice process of the checkout from `/proc` once a second and prints the
-table below at the end, so each run can lose up to a second. The CI run of commit a22eb85 took 52
-minutes of wall time and 398 CPU minutes (user time of `bash .ci/run`) on 8 cores, against an aim
-of 200 CPU minutes, and its longest command (`dclevels` at one corner) ran for 18.8 minutes
-against the 20-minute limit. On a 2-core machine CI would take over three hours, past its limit of
-120 minutes, so `ci-time` stays on the pending list. The table is from that run.
+table below at the end, so each run can lose up to a second. The CI run of commit 79b2457 took 59
+minutes of wall time and 457 CPU minutes (user time of `bash .ci/run`) on 8 cores, against an aim
+of 200 CPU minutes. Its longest command (`dclevels` at one corner) ran for 24.9 minutes of wall
+time against the 20-minute limit, for 9.2 minutes of CPU, while the seven runs of each corner
+shared the cores with the offset samples. On a 2-core machine CI would take nearly four hours,
+past its limit of 120 minutes, so `ci-time` stays on the pending list. The table is from that run.
 
 | Bench | Runs | CPU minutes | Longest run, CPU minutes | Longest run, wall minutes |
 |---|---|---|---|---|
-| offset | 60 | 167.1 | 3.2 | 8.8 |
-| dclevels | 3 commands of 6 converter runs side by side | 114.6 | 7.0 | 18.8 |
-| seqcells | 3 | 42.2 | 14.7 | 15.8 |
-| events | 3 | 28.7 | 9.9 | 10.9 |
-| power | 1 command of 2 runs side by side | 19.5 | 10.9 | 12.1 |
-| settle | 3 | 11.8 | 4.1 | 4.2 |
-| switch_res | 1 | 8.9 | 8.9 | 9.6 |
-| leakage | 3 | 1.6 | 0.6 | 0.6 |
-| bank (with the planted fault's run) | 2 | 1.3 | 0.7 | 0.7 |
-| plates | 3 | 1.3 | 0.5 | 0.5 |
+| offset | 60 | 187.5 | 3.5 | 10.2 |
+| dclevels | 3 commands of 7 converter runs side by side | 152.8 | 9.2 | 24.9 |
+| seqcells | 3 | 42.1 | 14.9 | 15.9 |
+| events | 3 | 29.0 | 9.9 | 10.8 |
+| power | 1 command of 2 runs side by side | 19.8 | 11.1 | 12.3 |
+| settle | 3 | 12.2 | 4.3 | 4.3 |
+| switch_res | 1 | 8.4 | 8.4 | 9.2 |
+| leakage | 3 | 1.5 | 0.6 | 0.6 |
+| plates | 3 | 1.4 | 0.5 | 0.5 |
+| bank (with the planted fault's run) | 2 | 1.2 | 0.6 | 0.6 |
 | cx | 3 | 0.2 | 0.1 | 0.1 |
-| phase | 3 | 0.0 | 0.0 | 0.0 |
-| all ngspice runs | 104 | 397.4 | | |
+| phase | 3 | 0.1 | 0.0 | 0.0 |
+| all ngspice runs | 107 | 456.2 | | |
 
-The converter runs of `dclevels` now use reltol 1e-3 with the time step held to 0.2 ns, which cut
-them from 199 to 115 CPU minutes (CI run of ca3f5bf against this one). Every code read the same
-except level 150 at fast_hot (above), and the mid-scale step moved by at most 0.012 LSB. The offset bench, which holds only the sampler, pump and
-comparator in function, carries the whole DAC since the split (910 MOS devices against 316), and
-went from 55 to 167 CPU minutes. The logic bench and the planted sequencer fault run in Icarus
-Verilog, and the faults stage took 40 s for both planted faults. `doc/design_notes.rst` has the
-profile of a converter run.
+The converter runs of `dclevels` use reltol 1e-3 with the time step held to 0.2 ns, which cut them
+from 199 to 115 CPU minutes (CI runs of ca3f5bf and a22eb85). They now hold 10 levels, the
+stretched conversion and the two test-mode conversions in seven runs a corner, 153 CPU minutes in
+all. The power-up run converts two levels after the eight-cycle reset, and the reset run carries
+the level of code 8, 2.7 us of converter time each. The offset bench, which holds only the sampler,
+pump and comparator in function, carries the whole DAC since the split (910 MOS devices against
+316), and went from 55 to 188 CPU minutes. The logic bench and the planted sequencer fault run in
+Icarus Verilog, and the faults stage took 37 s for both planted faults. `doc/design_notes.rst` has
+the profile of a converter run.
 
 ## Running it
 
@@ -186,12 +193,13 @@ Yosys, Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
 On a fresh machine, from the root of a clone:
 
 ```
-make sweep        # the whole converter at tt: eight DC levels and a test-mode conversion, codes and errors
+make sweep        # the whole converter at tt: DC levels, settling and a test-mode conversion, codes and errors
 bash .ci/run      # the tests: unit tests, signoff run on every configuration, and the open items
 ```
 
 `make sweep` prints the code of each level (`code_8` for the level at the centre of code 8), its
-signed error (`error_8`) and the test-mode code, and takes about 12 minutes on six cores. `.ci/run`
+signed error (`error_8`), the test-mode code and the settling at the strobes, and takes about
+12 minutes on seven cores. `.ci/run`
 installs what it uses and then runs `make test`. Open items are listed in `signoff/pending`, each
 with its reason, and CI prints that list at the end. Two longer targets stay outside CI:
 `make sizing` (block simulations and the C_X and gain-capacitor table of `doc/sizing.rst`) and
