@@ -192,13 +192,18 @@ def schedule(start, conversions):
             reset_start = time
             reset = time + RESET_AT
         time += length
-    stop = starts[-1] + read_after(conversions[-1][1]) + 10
+    stop = stop_time(starts, conversions)
     cycles, edge = [], 10.0
     while edge < stop + 2 * PERIOD:
         high = HIGH + extra.get(round(edge, 6), 0.0)
         cycles.append((edge, high))
         edge += PERIOD + (high - HIGH)
     return starts, reset, cycles
+
+
+def stop_time(starts, conversions):
+    """End of the transient, just after the last code is read."""
+    return starts[-1] + read_after(conversions[-1][1]) + 10
 
 
 def read_after(kind):
@@ -263,7 +268,7 @@ def deck(name, start, conversions):
 
     reads = [begin + read_after(kind) for (_, kind), begin in zip(conversions, starts)]
     decision = [edge for begin in starts for edge in decision_cycles(begin, cycles)]
-    stop = starts[-1] + read_after(conversions[-1][1]) + 10
+    stop = stop_time(starts, conversions)
     rail = ""
     if start["rail"]:
         rail = ".include benches/rail_start.spice\n"
@@ -279,16 +284,11 @@ def strobe_settling(early, late):
     """Largest change of the comparator input over the stretch of a cycle, in LSB at the comparator.
 
     EARLY holds XN - XP at the time of each 16 MHz strobe of cycles 6 to 13, LATE at the strobe of
-    the stretched cycle. Each step moves the settled input by its weight S_k, and one LSB at the
-    comparator is (S_1 + ... + S_7 + S_7) / 128, as for the mid-scale step.
+    the stretched cycle, whose steps set the LSB as for the mid-scale step.
     """
     if len(early) != len(late):
         raise ValueError("the two lists have different numbers of strobes")
-    steps = [abs(after - before) for before, after in zip(late, late[1:])]
-    total = sum(steps) + steps[-1]
-    if not total > 0:
-        raise ValueError("the stretched conversion never moved the comparator input")
-    return max(abs(a - b) for a, b in zip(early, late)) / (total / 128)
+    return max(abs(a - b) for a, b in zip(early, late)) / midstep.comparator_lsb(late)
 
 
 def figures(texts):

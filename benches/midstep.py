@@ -20,19 +20,30 @@ def read_strobes(text, conversion, name="strobe"):
     return [values[cycle] for cycle in cycles]
 
 
+def step_sizes(strobes):
+    """Sizes S_1 ... S_7 of the steps between the strobes of cycles 6 to 13."""
+    if len(strobes) != STEPS + 1:
+        raise ValueError(f"need {STEPS + 1} strobe values, got {len(strobes)}")
+    return [abs(after - before) for before, after in zip(strobes, strobes[1:])]
+
+
+def comparator_lsb(strobes):
+    """One LSB at the comparator, the full sum S_1 + S_2 + ... + S_7 + S_7 over 128."""
+    steps = step_sizes(strobes)
+    total = sum(steps) + steps[-1]
+    if not total > 0:
+        raise ValueError("the comparator input never moved")
+    return total / 128
+
+
 def mid_step_error(strobes):
     """Error of the first DAC step against the rest, in LSB.
 
     Step k moves the comparator input by S_k between strobes k - 1 and k. The codes next to
-    mid-scale are exactly one LSB wide when S_1 = S_2 + ... + S_7 + S_7, and one LSB at the
-    comparator is the full sum S_1 + S_2 + ... + S_7 + S_7 over 128. The result is the DNL of
+    mid-scale are exactly one LSB wide when S_1 = S_2 + ... + S_7 + S_7. The result is the DNL of
     code 127 (and of code 128), so it is positive when the first step is too large.
     """
-    if len(strobes) != STEPS + 1:
-        raise ValueError(f"need {STEPS + 1} strobe values, got {len(strobes)}")
-    steps = [abs(after - before) for before, after in zip(strobes, strobes[1:])]
+    lsb = comparator_lsb(strobes)
+    steps = step_sizes(strobes)
     rest = sum(steps[1:]) + steps[-1]
-    total = steps[0] + rest
-    if not total > 0:
-        raise ValueError("the comparator input never moved")
-    return 128 * (steps[0] - rest) / total
+    return (steps[0] - rest) / lsb
