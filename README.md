@@ -61,7 +61,7 @@ the converter and checks that the split kept every device on the same nets with 
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | VIP, VIN | input | VCM plus or minus 0.4 V each, full scale 1.6 V peak to peak differential |
 | VCM, VREFP, VREFN | input | 0.6 V, 1.0 V and 0.2 V |
-| CLK | input | 16 MHz, one conversion every 16 cycles |
+| CLK | input | 16 MHz, 50 % duty cycle, one conversion every 16 cycles. The DAC settles from PH1, after the rising edge, to the PH2 strobe, after the falling edge, so the high time sets the settling window |
 | RST_N | input | asynchronous reset, active low. It must stay low for at least 8 CLK cycles after the supply is up, while the boost rail charges. The sequencer restarts with the two reset cycles |
 | TEST | input | registered at cycle 0; shorts both sampling capacitors to VCM for that conversion |
 | D[7:0] | output | offset-binary code, LSB 6.25 mV, zero input on the 127 to 128 transition |
@@ -80,7 +80,7 @@ the pending list). A row marked open is on the pending list.
 | `dc_levels` | 1 LSB | 1 | 1 | 1 | met |
 | `testmode_code` | 127 to 128 | 127 | 128 | 127 | met |
 | `offset_3sigma`: mean -/+ 3 sigma, 20 samples | 9.4 mV | -4.5 / +6.8 | -4.3 / +6.5 | -5.1 / +7.5 | met |
-| `supply_power`: analog run plus kit-cell sequencer run | 160 uW | 75.4 | | | met |
+| `supply_power`: analog run plus kit-cell sequencer run | 160 uW | 75.4 (sum of two split runs, a lower estimate) | | | met |
 | `power_codes` | 1 LSB | 1 (101 for 100) | | | met |
 | `logic_bench`, `logic_reset` | 0 | 0, 0 | | | met |
 | `dnl`, `missing_codes`, `enob`, `model_agreement` | | | | | open, model bench not built |
@@ -98,11 +98,17 @@ the 12/1 um pair. The mismatch draw of each device follows the order and count o
 the netlists, so the split of the DAC into leaves drew new samples (3 sigma of 6.4 to 7.1 mV in
 the CI run of ca3f5bf), and 20 samples give the 3 sigma to about 16 %.
 
-The supply power is the sum of two transistor runs made side by side: the analog blocks with the
-co-simulated sequencer (28.7 uW), and the sequencer as kit cells alone on the decisions of the
-same code, loaded by the gate area of the switch drivers (46.7 uW). The analog run starts with the
-boost rail charged, converts once to settle and measures the second conversion. The kit-cell half
-runs at reltol 1e-3.
+The supply power is a lower estimate: the sum of two transistor runs made side by side, the analog
+blocks with the co-simulated sequencer (28.7 uW), and the sequencer as kit cells alone on the
+decisions of the same code, loaded by the gate area of the switch drivers (46.7 uW). The analog run
+starts with the boost rail charged, converts once to settle and measures the second conversion. The
+kit-cell half runs at reltol 1e-3. The sum leaves out what passes between the two runs. In the
+sequencer run the phase generator has a supply of its own, so the current with which PH1 drives the
+clock pins of the sequencer's make registers is counted in neither run. The analog run drives the
+switch drivers of the DAC from ideal co-simulation bridges with 100 ps edges, not from the slower
+edges of the kit cells, which would pass more short-circuit current through the drivers' first
+inverters. The whole converter on transistors therefore draws more from VDD than 75.4 uW; it has not
+been run as one circuit, and how much more is not measured.
 
 Rows of our own:
 
@@ -140,12 +146,12 @@ gates to VB are rated for 3.3 V and are left out. Its worst device at fast_hot i
 whose outputs the StrongARM's reset lifts to 2.1 V; the boost domain alone reads 1.41 V
 (`doc/design_notes.rst` lists every device over VDD + 50 mV).
 
-The C_X trim of 11.4 um centres the transistor mid-scale step at every corner, and the
-gain-setting capacitor stays at 15.3 um. The sizing table (`doc/sizing.rst`, model, no mismatch,
-run on the present cells) gives that pair a DNL of 0.434, 0.404 and 0.457 LSB at tt, slow_cold and
+The C_X trim of 11.4 um centres the transistor mid-scale step at every corner, and the gain-setting
+capacitor stays at 15.3 um. The sizing table (`doc/sizing.rst`, model, no mismatch, `make sizing` on
+the cells of 79b2457) gives that pair a DNL of 0.434, 0.404 and 0.457 LSB at tt, slow_cold and
 fast_hot. The model's mid-scale step differs from the transistors' by 0.30 to 0.35 LSB at every
-corner, so its own choice (11.5 and 14.7 um, 0.453 LSB) is not taken until the model agrees with
-the transistors step by step.
+corner, so its own choice (11.5 and 14.7 um, 0.453 LSB) is not taken until the model agrees with the
+transistors step by step.
 
 ## CPU time
 
