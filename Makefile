@@ -5,7 +5,7 @@ PYTHON ?= python3
 .PHONY: all sweep test unit signoff clean
 all: cosim-vvp sequencer-spice
 
-# typical-corner conversion of eight DC levels and one test-mode conversion, in transistors
+# the dclevels bench at the typical corner (DC levels, strobe settling, test-mode code), in transistors
 sweep: cosim-vvp
 	$(SIGNOFF) sim signoff/adc.toml dclevels --corner tt
 

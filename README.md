@@ -88,9 +88,7 @@ the pending list). A row marked open is on the pending list.
 
 The DC levels read 8 40 72 105 149 184 216 248 at all three corners, for levels at the centres of
 codes 8, 40, 72, 104, 150, 184, 216 and 248, and the levels of codes 109 and 146, converted first
-after power-up, read 109 and 146 at every corner. Before the bank and crossbar gates were boosted,
-109 and 146 read 112 and 143 at slow_cold, because the comparator nodes had not settled at the
-strobe (`doc/design_notes.rst`).
+after power-up, read 109 and 146 at every corner.
 
 The offset is carried by the preamp pair (a breakdown by block is in `doc/design_notes.rst`):
 its sigma is 1.8 to 2.1 mV over the corners, against 1.8 mV expected from the kit's mismatch of
@@ -204,12 +202,13 @@ bash .ci/run      # the tests: unit tests, signoff run on every configuration, a
 ```
 
 `make sweep` prints the code of each level (`code_8` for the level at the centre of code 8), its
-signed error (`error_8`), the test-mode code and the settling at the strobes, and takes about
-12 minutes on seven cores. `.ci/run`
-installs what it uses and then runs `make test`. Open items are listed in `signoff/pending`, each
-with its reason, and CI prints that list at the end. Two longer targets stay outside CI:
-`make sizing` (block simulations and the C_X and gain-capacitor table of `doc/sizing.rst`) and
-`make -j6 crossings` (the shortest bench of each block at the crossings of the ranges).
+signed error (`error_8`), the test-mode code and the settling at the strobes. On the tree of 8f5e2aa
+it took 9.7 minutes of wall time and 57 CPU minutes on 8 otherwise idle cores, its seven runs side
+by side. `.ci/run` installs what it uses and then runs `make test`. Open items are listed in
+`signoff/pending`, each with its reason, and CI prints that list at the end. Two longer targets stay
+outside CI: `make sizing` (block simulations and the C_X and gain-capacitor table of
+`doc/sizing.rst`) and `make -j6 crossings` (the shortest bench of each block at the crossings of the
+ranges).
 
 ## Documents
 
